@@ -1,0 +1,63 @@
+nagsteer linearity: DC transfer and weight walk (architecture, section 4, linearity)
+* CLK held high, so the latches are transparent. Each of the 256 codes by alter + op, then the 14
+* walk states (all-off, cells 0..11 alone, all-on) with TEST_EN high and T from the bench.
+* Bits and T lines are decoded from two control sources by B-sources (bench only).
+* Post: measure/linearity.py reads linearity.txt, 270 operating points.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.include ../cells/nagsteer_core.spice
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrefs vrefs 0 {vdd}                $ IREF from a source of its own, never from the measured VDD
+Iiref vrefs iref 20u
+Vclk clk 0 {vdd}
+Vpd pd 0 0
+Vcode code 0 0
+Vwk wk 0 -1                        $ -1 during the code sweep: TEST_EN low
+Bten ten 0 V = v(wk) > -0.5 ? {vdd} : 0
+Bd0 d0 0 V = {vdd}*(floor(v(code)+0.25) - 2*floor(v(code)/2+0.125))
+Bd1 d1 0 V = {vdd}*(floor(v(code)/2+0.125) - 2*floor(v(code)/4+0.0625))
+Bd2 d2 0 V = {vdd}*(floor(v(code)/4+0.0625) - 2*floor(v(code)/8+0.03125))
+Bd3 d3 0 V = {vdd}*(floor(v(code)/8+0.03125) - 2*floor(v(code)/16+0.015625))
+Bd4 d4 0 V = {vdd}*(floor(v(code)/16+0.015625) - 2*floor(v(code)/32+0.0078125))
+Bd5 d5 0 V = {vdd}*(floor(v(code)/32+0.0078125) - 2*floor(v(code)/64+0.00390625))
+Bd6 d6 0 V = {vdd}*(floor(v(code)/64+0.00390625) - 2*floor(v(code)/128+0.001953125))
+Bd7 d7 0 V = {vdd}*(floor(v(code)/128+0.001953125) - 2*floor(v(code)/256+0.0009765625))
+* walk state wk: 0 all-off, i+1 cell i alone, 13 all-on
+Bt0 t0 0 V = (abs(v(wk)-1) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt1 t1 0 V = (abs(v(wk)-2) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt2 t2 0 V = (abs(v(wk)-3) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt3 t3 0 V = (abs(v(wk)-4) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt4 t4 0 V = (abs(v(wk)-5) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt5 t5 0 V = (abs(v(wk)-6) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt6 t6 0 V = (abs(v(wk)-7) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt7 t7 0 V = (abs(v(wk)-8) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt8 t8 0 V = (abs(v(wk)-9) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt9 t9 0 V = (abs(v(wk)-10) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt10 t10 0 V = (abs(v(wk)-11) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+Bt11 t11 0 V = (abs(v(wk)-12) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
+xdut vdd vss iref clk pd ten d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 ioutp ioutn nagsteer_core
+Rlp vdd ioutp 50                   $ output load: 50 ohm || 2 pF to VDD on each side (open at DC)
+Clp vdd ioutp 2p
+Rln vdd ioutn 50
+Cln vdd ioutn 2p
+.control
+shell rm -f linearity.txt
+set appendwrite
+set wr_singlescale
+let k = 0
+while k < 256
+  alter vcode dc = $&k
+  op
+  wrdata linearity.txt v(ioutn) v(ioutp)
+  let k = k + 1
+end
+let k = 0
+while k < 14
+  alter vwk dc = $&k
+  op
+  wrdata linearity.txt v(ioutn) v(ioutp)
+  let k = k + 1
+end
+.endc
+.end

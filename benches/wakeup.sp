@@ -1,0 +1,58 @@
+nagsteer wakeup: PD falling to output within 0.5 LSB of final (architecture, section 4, wakeup)
+* Two macros in one deck, xa at code 255 and xb at code 0 (D held), CLK running, 50 ps edges:
+* rising edges start at 5 ns + 10 ns * j. Each run starts from the power-down operating point
+* (PD high, the latch states set by .ic to the held code, so none is left metastable).
+* Final: the awake operating point with CLK held high (latches transparent) and PD low.
+* Run 1: PD falls at 32.5 ns, in the CLK low phase; run 2: at 45.1 ns, just after a rising edge.
+* Post: measure/wakeup.py, t_wake_ns = largest of the four.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/nagsteer_core.spice
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrefs vrefs 0 {vdd}                $ IREF from sources of their own, never from the measured VDD
+Iirefa vrefs irefa 20u
+Iirefb vrefs irefb 20u
+* CLK and PD are unit waves scaled to the corner's supply, so the control block can alter them
+Vclk1 clk1 0 PULSE(0 1 5n 50p 50p 4.95n 10n)
+Vpd1 pd1 0 PWL(0 1 32.475n 1 32.525n 0)
+Bclk clk 0 V = {vdd}*v(clk1)
+Bpd pd 0 V = {vdd}*v(pd1)
+Vten ten 0 0
+Vhi hi 0 {vdd}
+xa vdd vss irefa clk pd ten hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 outap outan nagsteer_core
+xb vdd vss irefb clk pd ten 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outbp outbn nagsteer_core
+Rlap vdd outap 50                  $ output loads: 50 ohm || 2 pF to VDD on each side
+Clap vdd outap 2p
+Rlan vdd outan 50
+Clan vdd outan 2p
+Rlbp vdd outbp 50
+Clbp vdd outbp 2p
+Rlbn vdd outbn 50
+Clbn vdd outbn 2p
+.ic v(xa.xl0.qi)={vdd} v(xa.xl0.qbi)=0 v(xb.xl0.qi)=0 v(xb.xl0.qbi)={vdd}
+.ic v(xa.xl1.qi)={vdd} v(xa.xl1.qbi)=0 v(xb.xl1.qi)=0 v(xb.xl1.qbi)={vdd}
+.ic v(xa.xl2.qi)={vdd} v(xa.xl2.qbi)=0 v(xb.xl2.qi)=0 v(xb.xl2.qbi)={vdd}
+.ic v(xa.xl3.qi)={vdd} v(xa.xl3.qbi)=0 v(xb.xl3.qi)=0 v(xb.xl3.qbi)={vdd}
+.ic v(xa.xl4.qi)={vdd} v(xa.xl4.qbi)=0 v(xb.xl4.qi)=0 v(xb.xl4.qbi)={vdd}
+.ic v(xa.xl5.qi)={vdd} v(xa.xl5.qbi)=0 v(xb.xl5.qi)=0 v(xb.xl5.qbi)={vdd}
+.ic v(xa.xl6.qi)={vdd} v(xa.xl6.qbi)=0 v(xb.xl6.qi)=0 v(xb.xl6.qbi)={vdd}
+.ic v(xa.xl7.qi)={vdd} v(xa.xl7.qbi)=0 v(xb.xl7.qi)=0 v(xb.xl7.qbi)={vdd}
+.control
+set wr_singlescale
+save v(pd) v(outap) v(outan) v(outbp) v(outbn)
+* the awake operating point, CLK held high and PD low
+alter @vclk1[pulse] = [ 1 1 0 50p 50p 4.95n 10n ]
+alter @vpd1[pwl] = [ 0 0 1n 0 ]
+op
+wrdata wake_final.txt v(outan) v(outap) v(outbn) v(outbp)
+* back to CLK running, from the power-down operating point
+alter @vclk1[pulse] = [ 0 1 5n 50p 50p 4.95n 10n ]
+alter @vpd1[pwl] = [ 0 1 32.475n 1 32.525n 0 ]
+tran 5p 160n 0 50p
+wrdata wake_low.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
+alter @vpd1[pwl] = [ 0 1 45.075n 1 45.125n 0 ]
+tran 5p 170n 0 50p
+wrdata wake_edge.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
+.endc
+.end
