@@ -7,9 +7,10 @@ Each design failure met, its cause and its fix. Figures name the run that made t
   skew, wakeup) with known-answer tests (`python -m pytest measure/tests`: 29 passed);
   cells/gen_array.py and the generated cells/nagsteer_array.spice; nagsteer_core wiring; the
   benches glitch, settle, linearity, wakeup, power, powerdown, skew, zout.
-- Drafted, not yet simulated in the whole DAC: cells/nagsteer_latch.spice,
-  cells/nagsteer_clkgen.spice, cells/nagsteer_swcore.spice (written by cells/gen_swcore.py).
-- Missing: cells/nagsteer_bias.spice (a sizing draft is in docs/wip/bias_gen_draft.py), the
-  cin and dtiming benches, signoff/pending, the README. No bench has run on the whole DAC yet,
+- Drafted by the block designers, each with a reason beside every device, not yet simulated in
+  the whole DAC: cells/nagsteer_bias.spice, cells/nagsteer_latch.spice,
+  cells/nagsteer_clkgen.spice, cells/nagsteer_swcore.spice (written by cells/gen_swcore.py),
+  and benches/cin.sp. Their designers were stopped before handing back figures.
+- Missing: the dtiming bench (review case S1), signoff/pending, the README. No bench has run on the whole DAC yet,
   so no figure of a row exists. docs/wip/helper-notes.md holds the block designers' raw notes,
   to be folded in here with their causes and fixes.
