@@ -1,5 +1,7 @@
 nagsteer linearity: DC transfer and weight walk (architecture, section 4, linearity)
-* CLK held high, so the latches are transparent. Each of the 256 codes by alter + op, then the 14
+* CLK held high, so the latches are transparent. Each of the 256 codes is a DC operating point,
+* taken as one .dc sweep of the code source (each point starts from the one before, which is what
+* keeps 120 runs of ~1000 devices inside CI; the points are the same as alter + op); then the 14
 * walk states (all-off, cells 0..11 alone, all-on) with TEST_EN high and T from the bench.
 * Bits and T lines are decoded from two control sources by B-sources (bench only).
 * Post: measure/linearity.py reads linearity.txt, 270 operating points.
@@ -45,19 +47,10 @@ Cln vdd ioutn 2p
 shell rm -f linearity.txt
 set appendwrite
 set wr_singlescale
-let k = 0
-while k < 256
-  alter vcode dc = $&k
-  op
-  wrdata linearity.txt v(ioutn) v(ioutp)
-  let k = k + 1
-end
-let k = 0
-while k < 14
-  alter vwk dc = $&k
-  op
-  wrdata linearity.txt v(ioutn) v(ioutp)
-  let k = k + 1
-end
+dc vcode 0 255 1
+wrdata linearity.txt v(ioutn) v(ioutp)
+alter vcode dc = 0
+dc vwk 0 13 1
+wrdata linearity.txt v(ioutn) v(ioutp)
 .endc
 .end
