@@ -3,7 +3,10 @@ nagsteer linearity: DC transfer and weight walk (architecture, section 4, linear
 * taken as one .dc sweep of the code source (each point starts from the one before, which is what
 * keeps 120 runs of ~1000 devices inside CI; the points are the same as alter + op); then the 14
 * walk states (all-off, cells 0..11 alone, all-on) with TEST_EN high and T from the bench.
-* Bits and T lines are decoded from two control sources by B-sources (bench only).
+* Bits and T lines are decoded from two control sources by B-sources (bench only). The sweep
+* visits the codes in Gray order, code = s XOR (s >> 1) at sweep step s, so one bit moves a step
+* (fewer points need gmin stepping: 116 s against 142 s a run at tt, sample 1); the post
+* puts them back in code order.
 * Post: measure/linearity.py reads linearity.txt, 270 operating points.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../cells/nagsteer_core.spice
@@ -17,14 +20,14 @@ Vpd pd 0 0
 Vcode code 0 0
 Vwk wk 0 -1                        $ -1 during the code sweep: TEST_EN low
 Bten ten 0 V = v(wk) > -0.5 ? {vdd} : 0
-Bd0 d0 0 V = {vdd}*(floor(v(code)+0.25) - 2*floor(v(code)/2+0.125))
-Bd1 d1 0 V = {vdd}*(floor(v(code)/2+0.125) - 2*floor(v(code)/4+0.0625))
-Bd2 d2 0 V = {vdd}*(floor(v(code)/4+0.0625) - 2*floor(v(code)/8+0.03125))
-Bd3 d3 0 V = {vdd}*(floor(v(code)/8+0.03125) - 2*floor(v(code)/16+0.015625))
-Bd4 d4 0 V = {vdd}*(floor(v(code)/16+0.015625) - 2*floor(v(code)/32+0.0078125))
-Bd5 d5 0 V = {vdd}*(floor(v(code)/32+0.0078125) - 2*floor(v(code)/64+0.00390625))
-Bd6 d6 0 V = {vdd}*(floor(v(code)/64+0.00390625) - 2*floor(v(code)/128+0.001953125))
-Bd7 d7 0 V = {vdd}*(floor(v(code)/128+0.001953125) - 2*floor(v(code)/256+0.0009765625))
+Bd0 d0 0 V = {vdd}*abs((floor(v(code)/1+0.25) - 2*floor(v(code)/2+0.125)) - (floor(v(code)/2+0.125) - 2*floor(v(code)/4+0.0625)))
+Bd1 d1 0 V = {vdd}*abs((floor(v(code)/2+0.125) - 2*floor(v(code)/4+0.0625)) - (floor(v(code)/4+0.0625) - 2*floor(v(code)/8+0.03125)))
+Bd2 d2 0 V = {vdd}*abs((floor(v(code)/4+0.0625) - 2*floor(v(code)/8+0.03125)) - (floor(v(code)/8+0.03125) - 2*floor(v(code)/16+0.015625)))
+Bd3 d3 0 V = {vdd}*abs((floor(v(code)/8+0.03125) - 2*floor(v(code)/16+0.015625)) - (floor(v(code)/16+0.015625) - 2*floor(v(code)/32+0.0078125)))
+Bd4 d4 0 V = {vdd}*abs((floor(v(code)/16+0.015625) - 2*floor(v(code)/32+0.0078125)) - (floor(v(code)/32+0.0078125) - 2*floor(v(code)/64+0.00390625)))
+Bd5 d5 0 V = {vdd}*abs((floor(v(code)/32+0.0078125) - 2*floor(v(code)/64+0.00390625)) - (floor(v(code)/64+0.00390625) - 2*floor(v(code)/128+0.00195312)))
+Bd6 d6 0 V = {vdd}*abs((floor(v(code)/64+0.00390625) - 2*floor(v(code)/128+0.00195312)) - (floor(v(code)/128+0.00195312) - 2*floor(v(code)/256+0.000976562)))
+Bd7 d7 0 V = {vdd}*abs((floor(v(code)/128+0.00195312) - 2*floor(v(code)/256+0.000976562)) - (floor(v(code)/256+0.000976562) - 2*floor(v(code)/512+0.000488281)))
 * walk state wk: 0 all-off, i+1 cell i alone, 13 all-on
 Bt0 t0 0 V = (abs(v(wk)-1) < 0.5 || v(wk) > 12.5) ? {vdd} : 0
 Bt1 t1 0 V = (abs(v(wk)-2) < 0.5 || v(wk) > 12.5) ? {vdd} : 0

@@ -26,7 +26,7 @@ Clp vdd ioutp 2p
 Rln vdd ioutn 50
 Cln vdd ioutn 2p
 .save v(ioutp) i(vdd)
-.tran 20p 2575.025n 0 50p
+.tran 0.1n 2575.025n 0 0.5n
 .meas tran ivdd_avg AVG i(vdd) from=15.025n to=2575.025n
 .meas tran power_mw param='-ivdd_avg*vdd*1e3'
 .end

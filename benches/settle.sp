@@ -28,7 +28,7 @@ Cln vdd ioutn 2p
 .control
 set wr_singlescale
 save v(clk) v(ioutn) v(ioutp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-tran 2p 96n 0 10p
+tran 5p 96n 0 20p
 wrdata settle.txt v(clk) v(ioutn) v(ioutp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end

@@ -49,10 +49,10 @@ wrdata wake_final.txt v(outan) v(outap) v(outbn) v(outbp)
 * back to CLK running, from the power-down operating point
 alter @vclk1[pulse] = [ 0 1 5n 50p 50p 4.95n 10n ]
 alter @vpd1[pwl] = [ 0 1 32.475n 1 32.525n 0 ]
-tran 5p 160n 0 50p
+tran 20p 160n 0 200p
 wrdata wake_low.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
 alter @vpd1[pwl] = [ 0 1 45.075n 1 45.125n 0 ]
-tran 5p 170n 0 50p
+tran 20p 170n 0 200p
 wrdata wake_edge.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
 .endc
 .end

@@ -31,18 +31,21 @@ ac dec 10 1k 1g
 let z0 = 1/mag(i(vc0))
 meas ac z0_dc find z0 at=1k
 meas ac z0_19m find z0 at=19e6
+let a = z0_dc / 1e6
+let b = z0_19m / 1e6
+* the next ac plot cannot see these vectors: they pass in set variables
+set za = "$&a"
+set zb = "$&b"
 alter vc0 ac = 0
 alter vc5 ac = 1
 ac dec 10 1k 1g
 let z5 = 1/mag(i(vc5))
 meas ac z5_dc find z5 at=1k
 meas ac z5_19m find z5 at=19e6
-let a = z0_dc / 1e6
-let b = z0_19m / 1e6
 let c = z5_dc / 1e3
 let d = z5_19m / 1e3
-echo "zout_unit_dc_mohm = $&a"
-echo "zout_unit_19m_mohm = $&b"
+echo "zout_unit_dc_mohm = $za"
+echo "zout_unit_19m_mohm = $zb"
 echo "zout_cell32_dc_kohm = $&c"
 echo "zout_cell32_19m_kohm = $&d"
 .endc

@@ -7,6 +7,7 @@ vd(k), k = 0..255, the differential output at DC with the latches transparent.
 Weight walk: w_i = vd(cell i alone) - vd(all-off), i = 0..11; the reconstruction
     vd'(k)  = vd(all-off) + sum of w_i over the cells of code k
 gives DNL'(k) by the same formula, and walk_error_lsb = max_k |DNL'(k) - DNL(k)|.
+The bench sweeps the codes in Gray order: sweep step s holds code s ^ (s >> 1).
 Cells: C0..C4 are bits 0..4, C5 bit 5, C6-C7 bit 6, C8-C11 bit 7.
 """
 import sys
@@ -44,6 +45,15 @@ def walk_error(vd, all_off, singles):
     return float(np.max(np.abs(dnl_walk - dnl)))
 
 
+def gray_to_code_order(swept):
+    """Levels swept in Gray order (step s holds code s ^ (s >> 1)) put back in code order."""
+    swept = np.asarray(swept, float)
+    steps = np.arange(len(swept))
+    out = np.empty_like(swept)
+    out[steps ^ (steps >> 1)] = swept
+    return out
+
+
 def measure(vd, walk):
     """vd: 256 code levels; walk: 14 levels, all-off, cells 0..11 alone, all-on."""
     if len(vd) != 256 or len(walk) != 14:
@@ -59,7 +69,7 @@ def main():
     vd = w["ioutn"] - w["ioutp"]
     if len(vd) != 270:
         raise ValueError(f"linearity.txt holds {len(vd)} operating points, expected 256 codes and 14 walk states")
-    for name, value in measure(vd[:256], vd[256:]).items():
+    for name, value in measure(gray_to_code_order(vd[:256]), vd[256:]).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -54,3 +54,13 @@ def test_cells_of_code():
     assert linearity.cells_of_code(128) == [8, 9, 10, 11]
     assert linearity.cells_of_code(127) == [0, 1, 2, 3, 4, 5, 6, 7]
     assert linearity.cells_of_code(0) == []
+
+
+def test_gray_order_is_put_back_in_code_order():
+    codes = np.arange(256)
+    levels = 0.002 * codes + 1e-5 * codes ** 1.5           # any distinct levels
+    swept = levels[codes ^ (codes >> 1)]                    # what a Gray-order sweep records
+    assert np.array_equal(linearity.gray_to_code_order(swept), levels)
+    # one bit moves a step: neighbours in the sweep differ in exactly one bit
+    gray = codes ^ (codes >> 1)
+    assert all(bin(int(a) ^ int(b)).count("1") == 1 for a, b in zip(gray[:-1], gray[1:]))

@@ -1,16 +1,68 @@
 # Design notes
 
-Each design failure met, its cause and its fix. Figures name the run that made them.
+Each design failure met, its cause and its fix. Figures name the run that made them: `signoff sim
+signoff/nagsteer.toml BENCH --corner C` (one bench, one corner, no mismatch unless said), on the
+netlists of the commit that carries the note.
 
-## State at the end of the first session on issue 2 (work in progress, not signed off)
-- Built and tested: measure/ (glitch, settle, DNL/INL and walk, SFDR from exact edge times,
-  skew, wakeup) with known-answer tests (`python -m pytest measure/tests`: 29 passed);
-  cells/gen_array.py and the generated cells/nagsteer_array.spice; nagsteer_core wiring; the
-  benches glitch, settle, linearity, wakeup, power, powerdown, skew, zout.
-- Drafted by the block designers, each with a reason beside every device, not yet simulated in
-  the whole DAC: cells/nagsteer_bias.spice, cells/nagsteer_latch.spice,
-  cells/nagsteer_clkgen.spice, cells/nagsteer_swcore.spice (written by cells/gen_swcore.py),
-  and benches/cin.sp. Their designers were stopped before handing back figures.
-- Missing: the dtiming bench (review case S1), signoff/pending, the README. No bench has run on the whole DAC yet,
-  so no figure of a row exists. docs/wip/helper-notes.md holds the block designers' raw notes,
-  to be folded in here with their causes and fixes.
+## Simulation cost of the whole DAC
+- **First whole-DAC glitch run stopped after 9 minutes at 40 ns** (glitch, tt, first CI run:
+  every whole-DAC run there ended with exit code -9 after 1134 s in all). Cause: the switch core
+  drew every parallel slice and every DCC dummy as its own instance (~430 driver slices, ~4700
+  devices) and the bias every boost leg (227 devices): ~5700 devices, solved with Sparse 1.3 and a
+  10 ps step cap. An operating point took 35 s and 20 ns of transient 175 s. Fix: n identical
+  parallel slices (and bias legs, and DCC dummies) are one instance with m=n on each device,
+  electrically the same circuit (the layout still draws n); KLU as the solver (operating point
+  3.8 s on the old netlist); a 20 ps step cap. glitch at tt now runs in 66 s.
+- **Linearity by alter + op took ~2 s a code** (each op starts again and most need gmin
+  stepping): 120 runs would not fit in CI. Fix: the 256 codes are one .dc sweep of the code source
+  (each point starts from the one before) in Gray order, so one bit moves a step; 116 s a run
+  against 142 s in code order (tt, sample 1, one core). Some points still need gmin stepping
+  (51 of 256): the latches flip in DC; open for a later speed-up.
+- **Power and wakeup at a 50 ps step cap ran past 10 minutes**: the ramp is 2.56 us. The cap is
+  now 0.5 ns (power) and 0.2 ns (wakeup); edges are still resolved by the step control. power at
+  tt: 4.5 min.
+
+## Convergence
+- **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
+  reported at vd7#branch); the first glitch run at tt (old netlist) stopped the same way at 40 ns
+  (xbias.pdi). Cause not isolated: the stop sits on a CLK fall, when the latches close;
+  trapezoidal integration rings there. Fix: `method=gear` for every run ([spice] options); the
+  same skew deck at ss_cold runs through 140 ns in 56 s with Gear.
+
+## Benches
+- **Control-block vectors lost between analyses** (cin, zout, dtiming first runs): a `let` vector
+  belongs to the plot of the analysis that made it, so after the next `ac`, `tran` or `reset` it
+  is gone ("no such vector vmid"). Fix: values that must outlive an analysis pass in `set`
+  variables.
+- **dtiming first cut moved D while CLK was falling** (ts = 2.5 ns put the D edge on the first
+  CLK fall at 0.5 ns, so the reference delay was measured on a latch that had taken the new value
+  early). Fix: ts <= 2 ns.
+
+## nagsteer_swcore (from its designer's notes, first cut, tt)
+- **Break-before-make at the first try**: NOR2 pull-down L = 0.30 and AOI p-stack 0.84 put the
+  gate crossing near 1.5 V, but a switch only conducts above Ck + Vt(body) ~ 1.5 V, so the cell
+  current collapsed during the transfer (tail dip 80-118 mV). Fix: slow fall path (NOR2
+  pull-down L = 0.6); tail dip 11-25 mV at tt in the designer's run.
+- **Per-cell delay spread 15 ps** with drivers scaled as single wide devices x1/x2/x4/x8: the x1
+  devices sit in another model bin and carry fixed perimeter and stack-node load. A width trim
+  fixed tt (2.2 ps) but not the corners (ss_cold 23 ps, ff_hot 11 ps, opposite signs). Fix: every
+  cell is built from identical x1 slices, so scaling is exact at every corner.
+- **Ck = 0.54-0.57 V at ss_cold** with 0.4 um/unit switches (< 0.6 V for the cascodes). Fix:
+  switches widened to 0.7 um/unit.
+
+## nagsteer_bias (from its designer's notes, bias alone)
+- **Wake bench ripple with trapezoidal integration**: the array current showed +-4 % ripple and a
+  false 350 ns settling tail with VBN/VBC settled. Cause: trapezoidal ringing on an ideal 1-ohm
+  switch. Fix: Gear (now used for every run).
+- **No switch closes at a 0.86 V node at ss, 1.62 V** (pfet Vth 1.15 V at ss_cold). Fix: boost legs
+  are cut at their sources (nfet at VSS, pfet at VDD); the PD tie VBN-IREF only holds DC.
+- **First cut settled in 72 ns at tt** (24 VBN legs, 8 VBC sections, PMOS W = 20 L = 1): closing
+  the boost pfet switches kicked PG up 0.2 V; the array kicked VBC by +0.69 V at PDS; the PDS delay
+  came out 12 ns, not 5. Fixes in the current cell: 12 VBC sections, PMOS L = 0.5, a shorter PDS
+  delay element.
+
+## Open, measured
+- Unit Zout at 19 MHz is 0.52 MOhm against the 1 MOhm of the SFDR budget (zout, tt; at DC
+  21.6 MOhm, budget 20 MOhm). It bears on the model's SFDR, not built yet.
+- Latch load-dependent delay at full load, ss_cold (review R6, <= 55 ps) has no bench of its own
+  yet; the skew bench gives the per-bit delays it sums into.
