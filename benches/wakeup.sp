@@ -13,11 +13,12 @@ Vss vss 0 0
 Vrefs vrefs 0 {vdd}                $ IREF from sources of their own, never from the measured VDD
 Iirefa vrefs irefa 20u
 Iirefb vrefs irefb 20u
-* CLK and PD are unit waves scaled to the corner's supply, so the control block can alter them
-Vclk1 clk1 0 PULSE(0 1 5n 50p 50p 4.95n 10n)
-Vpd1 pd1 0 PWL(0 1 32.475n 1 32.525n 0)
-Bclk clk 0 V = {vdd}*v(clk1)
-Bpd pd 0 V = {vdd}*v(pd1)
+* CLK and PD are plain sources set by parameters: ckop = 1 holds CLK high at t = 0 and pdop = 1
+* holds PD low at t = 0 (the awake operating point); pdt is PD's fall. (CLK and PD first came
+* from B-sources scaling unit waves: the transient then took ~39 Newton iterations a step.)
+.param ckop=0 pdop=0 pdt=32.5n
+Vclk clk 0 PULSE({vdd*ckop} {vdd} 5n 50p 50p 4.95n 10n)
+Vpd pd 0 PWL(0 {vdd*(1-pdop)} {pdt-25p} {vdd*(1-pdop)} {pdt+25p} 0)
 Vten ten 0 0
 Vhi hi 0 {vdd}
 xa vdd vss irefa clk pd ten hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 outap outan nagsteer_core
@@ -42,16 +43,21 @@ Clbn vdd outbn 2p
 set wr_singlescale
 save v(pd) v(outap) v(outan) v(outbp) v(outbn)
 * the awake operating point, CLK held high and PD low
-alter @vclk1[pulse] = [ 1 1 0 50p 50p 4.95n 10n ]
-alter @vpd1[pwl] = [ 0 0 1n 0 ]
+alterparam ckop = 1
+alterparam pdop = 1
+reset
 op
 wrdata wake_final.txt v(outan) v(outap) v(outbn) v(outbp)
-* back to CLK running, from the power-down operating point
-alter @vclk1[pulse] = [ 0 1 5n 50p 50p 4.95n 10n ]
-alter @vpd1[pwl] = [ 0 1 32.475n 1 32.525n 0 ]
+* CLK running, from the power-down operating point; PD falls in the CLK low phase
+alterparam ckop = 0
+alterparam pdop = 0
+alterparam pdt = 32.5n
+reset
 tran 20p 160n 0 200p
 wrdata wake_low.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
-alter @vpd1[pwl] = [ 0 1 45.075n 1 45.125n 0 ]
+* PD falls just after a rising CLK edge
+alterparam pdt = 45.1n
+reset
 tran 20p 170n 0 200p
 wrdata wake_edge.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
 .endc

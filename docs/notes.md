@@ -13,14 +13,24 @@ netlists of the commit that carries the note.
   parallel slices (and bias legs, and DCC dummies) are one instance with m=n on each device,
   electrically the same circuit (the layout still draws n); KLU as the solver (operating point
   3.8 s on the old netlist); a 20 ps step cap. glitch at tt now runs in 66 s.
+- **Glitch step cap**: glitch at tt gives 0.453 pV.s with a 20 ps cap (Gear) and 0.475 pV.s with
+  a 5 ps cap (same netlist, run by hand in the run folder): the 20 ps cap used in CI reads ~5 %
+  low, far inside the 3 pV.s limit.
 - **Linearity by alter + op took ~2 s a code** (each op starts again and most need gmin
   stepping): 120 runs would not fit in CI. Fix: the 256 codes are one .dc sweep of the code source
   (each point starts from the one before) in Gray order, so one bit moves a step; 116 s a run
   against 142 s in code order (tt, sample 1, one core). Some points still need gmin stepping
-  (51 of 256): the latches flip in DC; open for a later speed-up.
-- **Power and wakeup at a 50 ps step cap ran past 10 minutes**: the ramp is 2.56 us. The cap is
-  now 0.5 ns (power) and 0.2 ns (wakeup); edges are still resolved by the step control. power at
-  tt: 4.5 min.
+  (51 of 256; 39083 Newton iterations in all, 75 % of them in gmin stepping). With the bias
+  replaced by ideal VBN and VBC sources the same 64-code sweep needed gmin stepping at 2 points
+  instead of 12 and half the time, so the bias makes the DC sweep hard; other probes (Sparse,
+  itl2, abstol, rshunt, vntol) moved the count chaotically. Open: ~2.5 min a run, 120 runs in CI.
+- **Power at a 50 ps step cap ran past 10 minutes**: the ramp is 2.56 us. The cap is now 0.5 ns;
+  edges are still resolved by the step control. power at tt: 4.5 min.
+- **Wakeup did not finish in 30 minutes** (tt and ss_cold, Gear). Cause: CLK and PD came from
+  B-sources scaling unit waves (so the control block could alter them); with them every step took
+  ~39 Newton iterations (one macro, PD low, 10 ns: 15945 iterations for 404 steps), against 237
+  for 81 steps with plain sources (tt, trapezoidal). Fix: plain PULSE/PWL sources whose levels and
+  PD time are parameters, changed by alterparam and reset. wakeup at tt now runs in 93 s.
 
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
