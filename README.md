@@ -7,6 +7,15 @@ dynamic capacitance compensation (latch loads padded to 1/4, 1/2 and full), a wi
 bias with a keep-alive leg for power-down, and a weight-walk test mode. Its headline is a
 major-carry glitch of at most 3 pV.s.
 
+```
+   CLK ──► clkgen ──CK──► latch 0 … latch 7 ──Q, QB──► swcore: 12 dual-rail drivers ──► IOUTP
+   PD ───► (gates CLK at its first gate)                       12 switch pairs       ──► IOUTN
+   D[7:0] ───────────────► latches                             DCC replica loads   (50 ohm || 2 pF
+   TEST_EN, T[11:0] (from the bench until the sequencer exists) ─►    ▲ C0…C11  ▲ PDS   to VDD each)
+   IREF, PD ─► bias ──VBN, VBC──► array: 255 cascoded units, 16 x 16 common centroid
+                └── PDS (PD, its fall delayed until the boost legs are up) ──► swcore
+```
+
 Status: the whole DAC exists at transistor level as hand-written SPICE and is not signed off.
 The model, the sequencer and the switch-core layout are not built; they stand in
 signoff/pending with everything else not met.
