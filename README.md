@@ -20,6 +20,37 @@ Status: the whole DAC exists at transistor level as hand-written SPICE and is no
 The model, the sequencer and the switch-core layout are not built; they stand in
 signoff/pending with everything else not met.
 
+## Results
+
+Schematic of the whole DAC (no layout yet), KLU, Gear unless the run says trapezoidal. Each
+figure names its run:
+`signoff sim signoff/nagsteer.toml BENCH --corner C`, one run, no mismatch unless said. The CI
+run reruns every row at every corner; its table is build/signoff/nagsteer/spec/table.md.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|---|
+| glitch, 127 to 128 and back (pV.s) | <= 3 (stretch 1.5) | 0.453 | 0.521 | 0.305 | 0.432 | CI A |
+| settle, full-scale step to 0.5 LSB (ns) | <= 5 | 1.256 | 1.534 | 1.543 | 1.142 | CI A |
+| DNL, worst sample (LSB) | <= 0.5 | 0.201 (14 of 30 samples) | CI | CI | CI | CI A |
+| INL, worst sample (LSB) | <= 0.5 | 0.102 (14 of 30 samples) | CI | CI | CI | CI A |
+| walk against sweep (LSB) | <= 0.1 | 3.1e-05 (14 of 30 samples) | - | - | - | CI A |
+| wakeup (ns) | <= 100 | 38.8 | 40.0 | 33.1 | 25.3 | sim, Gear |
+| power, code ramp (mW) | <= 24 | 10.56 | - | - | - | sim, trapezoidal |
+| power-down current (uA) | <= 60 | - | - | - | 52.8 | sim, trapezoidal |
+| tail dip (mV, project row) | <= 50 | 25.5 | 20.5 | CI | CI | sim, Gear |
+| D setup needed (ps, project row) | <= 100 | -106 | -142 | -144 | -89 | sim (ss_hot Gear, others trapezoidal) |
+| D hold needed (ps, project row) | <= 300 | 113 | 167 | 152 | 91 | sim (as above) |
+| SFDR, model (dBc) | >= 48 | not built | | | | pending |
+| model against extracted glitch | <= 1 | not built | | | | pending |
+
+Runs: "sim" is `signoff sim signoff/nagsteer.toml BENCH --corner C` on this commit's netlists
+(trapezoidal: before [spice] options took Gear); "CI A" is `bash .ci/run` on a clean clone of
+commit 652be59, started 2026-12-22 19:26, read while it ran (the cells marked CI had not been
+reached when this table was written). Design benches at tt: cin gives Q0/QB0 0.250, Q1/QB1 0.500,
+Q2-Q6 1.000 of Q7's load (67.9 fF); zout gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
+
+CI wall time: CI_TIME_TEXT
+
 ## Commands
 
     make              # the sign-off: signoff run signoff/nagsteer.toml
@@ -44,12 +75,3 @@ While designing, one bench at one corner:
 | signoff/ | nagsteer.limits.toml (the locked specification rows, never edited), nagsteer.toml (cells, benches, project rows), pending |
 | docs/ | datasheet.md, notes.md (design failures, cause and fix), review.md (the design review's findings and how each is closed) |
 
-## Results
-
-Schematic of the whole DAC (no layout yet), Gear integration, KLU. Each figure names its run:
-`signoff sim signoff/nagsteer.toml BENCH --corner C`, one run, no mismatch unless said. The CI
-run reruns every row at every corner; its table is build/signoff/nagsteer/spec/table.md.
-
-RESULTS_TABLE
-
-CI wall time: CI_TIME.

@@ -51,13 +51,13 @@ the wake-up time below.
 
 | row | limit | measured | run |
 |---|---|---|---|
-| major-carry glitch, 127 to 128 and back | <= 3 pV.s | FIG_GLITCH | glitch, schematic |
-| full-scale settling to 0.5 LSB | <= 5 ns | FIG_SETTLE | settle, schematic |
-| DNL, INL | <= 0.5 LSB | FIG_LIN | linearity, tt, mismatch |
-| wake-up | <= 100 ns | FIG_WAKE | wakeup |
-| power, code ramp, tt | <= 24 mW | FIG_POWER | power |
-| power-down current, ff, 1.98 V, 85 C | <= 60 uA | FIG_PD | powerdown |
-| weight walk against the code sweep | <= 0.1 LSB | FIG_WALK | linearity, tt, mismatch |
+| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.31-0.52 pV.s over four corners (tt 0.45) | glitch, CI run A (README) |
+| full-scale settling to 0.5 LSB | <= 5 ns | 1.14-1.54 ns over four corners (tt 1.26) | settle, CI run A |
+| DNL, INL | <= 0.5 LSB | DNL 0.20, INL 0.10 LSB, worst of 14 samples at tt so far | linearity, CI run A |
+| wake-up | <= 100 ns | 25-40 ns over four corners (tt 38.8) | wakeup, sim, Gear |
+| power, code ramp, tt | <= 24 mW | 10.6 mW | power, sim, trapezoidal |
+| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.8 uA | powerdown, sim, trapezoidal |
+| weight walk against the code sweep | <= 0.1 LSB | 3.1e-05 LSB, worst of 14 samples at tt so far | linearity, CI run A |
 | SFDR, 19 MHz tone | >= 48 dBc | not built | model (pending) |
 
 ## Test mode

@@ -14,16 +14,27 @@ netlists of the commit that carries the note.
   electrically the same circuit (the layout still draws n); KLU as the solver (operating point
   3.8 s on the old netlist); a 20 ps step cap. glitch at tt now runs in 66 s.
 - **Glitch step cap**: glitch at tt gives 0.453 pV.s with a 20 ps cap (Gear) and 0.475 pV.s with
-  a 5 ps cap (same netlist, run by hand in the run folder): the 20 ps cap used in CI reads ~5 %
+  a 5 ps cap (same netlist, ngspice run directly on a copy of the run folder): the 20 ps cap used in CI reads ~5 %
   low, far inside the 3 pV.s limit.
 - **Linearity by alter + op took ~2 s a code** (each op starts again and most need gmin
-  stepping): 120 runs would not fit in CI. Fix: the 256 codes are one .dc sweep of the code source
-  (each point starts from the one before) in Gray order, so one bit moves a step; 116 s a run
-  against 142 s in code order (tt, sample 1, one core). Some points still need gmin stepping
-  (51 of 256; 39083 Newton iterations in all, 75 % of them in gmin stepping). With the bias
-  replaced by ideal VBN and VBC sources the same 64-code sweep needed gmin stepping at 2 points
-  instead of 12 and half the time, so the bias makes the DC sweep hard; other probes (Sparse,
-  itl2, abstol, rshunt, vntol) moved the count chaotically. Open: ~2.5 min a run, 120 runs in CI.
+  stepping): 120 runs would not fit in CI. Fix, in three steps: (1) the 256 codes are one .dc
+  sweep of the code source (each point starts from the one before); (2) in Gray order, so one bit
+  moves a step: 116 s against 142 s a run (tt, sample 1, one core); (3) a larger gmin across each
+  junction in the linearity deck, first 1e-11 S: a single bit flip at DC made Newton fail at ~20 % of the points
+  (51 of 256) and fall back to gmin stepping, 75 % of all iterations (39083); with 1e-11 S, 22
+  points and 20264 iterations, 66 s against 140 s, and DNL 0.201416 / INL 0.102099 / walk
+  2.8093e-05 LSB against 0.201415 / 0.102099 / 2.819e-05 without it (tt, sample 1). The CI run
+  on that commit showed samples far worse than sample 1 (sample 11: 270 fallbacks, 387 s with
+  eight runs sharing the machine); with 1e-9 S sample 11 needed 17 fallbacks and 143 s, its DNL
+  moving by 1.1e-4 LSB (0.0585411 against 0.0584302). The deck now uses 1e-9 S. Probes that
+  did not help (64-code sweep): Sparse, itl2 150-1000, abstol 1e-10/1e-9, vntol 1e-5, rshunt 1e9,
+  gminsteps 0/1/3/10/100, optran, a ramped D between codes. With VBN and VBC from ideal sources
+  the 64-code sweep needed gmin stepping at 2 points instead of 12: the bias is part of the cause,
+  not isolated yet.
+- **The second CI try was stopped at 13 minutes**: 16 linearity runs done, ~1.2 a minute
+  with eight in parallel (each ~2.7 times slower than alone; eight ngspice runs of ~1 GB each
+  share the memory bandwidth), so the 120 runs alone would have taken ~100 minutes. The gmin step
+  above came from that.
 - **Power at a 50 ps step cap ran past 10 minutes**: the ramp is 2.56 us. The cap is now 0.5 ns;
   edges are still resolved by the step control. power at tt: 4.5 min.
 - **Wakeup did not finish in 30 minutes** (tt and ss_cold, Gear). Cause: CLK and PD came from
