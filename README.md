@@ -31,8 +31,8 @@ run reruns every row at every corner; its table is build/signoff/nagsteer/spec/t
 |---|---|---|---|---|---|---|
 | glitch, 127 to 128 and back (pV.s) | <= 3 (stretch 1.5) | 0.453 | 0.521 | 0.305 | 0.432 | CI A |
 | settle, full-scale step to 0.5 LSB (ns) | <= 5 | 1.256 | 1.534 | 1.543 | 1.142 | CI A |
-| DNL, worst sample (LSB) | <= 0.5 | 0.201 (14 of 30 samples) | CI | CI | CI | CI A |
-| INL, worst sample (LSB) | <= 0.5 | 0.102 (14 of 30 samples) | CI | CI | CI | CI A |
+| DNL, worst sample (LSB) | <= 0.5 | 0.201 (14 of 30 samples, gmin 1e-11) | CI | CI | CI | CI A |
+| INL, worst sample (LSB) | <= 0.5 | 0.102 (14 of 30 samples, gmin 1e-11) | CI | CI | CI | CI A |
 | walk against sweep (LSB) | <= 0.1 | 3.1e-05 (14 of 30 samples) | - | - | - | CI A |
 | wakeup (ns) | <= 100 | 38.8 | 40.0 | 33.1 | 25.3 | sim, Gear |
 | power, code ramp (mW) | <= 24 | 10.56 | - | - | - | sim, trapezoidal |
@@ -45,11 +45,16 @@ run reruns every row at every corner; its table is build/signoff/nagsteer/spec/t
 
 Runs: "sim" is `signoff sim signoff/nagsteer.toml BENCH --corner C` on this commit's netlists
 (trapezoidal: before [spice] options took Gear); "CI A" is `bash .ci/run` on a clean clone of
-commit 652be59, started 2026-12-22 19:26, read while it ran (the cells marked CI had not been
-reached when this table was written). Design benches at tt: cin gives Q0/QB0 0.250, Q1/QB1 0.500,
+commit 652be59 (linearity with gmin 1e-11), started 2026-12-22 19:26 and stopped after 24 minutes
+to take gmin 1e-9 (docs/notes.md), its figures read from its run folders; cells marked CI had not
+been reached. CI B, on a clean clone of commit 3f2c516, started at 19:50 and had not finished
+when this was written. Design benches at tt: cin gives Q0/QB0 0.250, Q1/QB1 0.500,
 Q2-Q6 1.000 of Q7's load (67.9 fF); zout gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
 
-CI wall time: CI_TIME_TEXT
+CI wall time: not yet measured to the end. CI A had 20 linearity samples done 18.5 minutes after its
+start (glitch and settle at four corners before them), ~1.3 a minute with eight runs sharing the
+machine; from that rate the whole run was headed for ~100 minutes. gmin 1e-9 cut its slowest
+sample from 387 s to 143 s (run alone on a copy of that run folder, beside CI A).
 
 ## Commands
 
