@@ -4,12 +4,12 @@ The project's own table of the findings of the plan's design review (R1-R10) and
 review's cases (S1, S2), each with the test or run that shows it closed and its status today.
 Status words: *closed* (the named run shows it at the named corners), *open* (built, the run
 does not show it yet, or has not run at every corner), *not built* (the part does not exist yet).
-The runs named are those of the results table in the README.
+The runs named are those of the results table in the README; "sim" is one `signoff sim` run.
 
 | # | finding | fix in this design | shown closed by | status today |
 |---|---|---|---|---|
 | R1 | Wake-up kick on VBN/VBC after a long power-down | nagsteer_bias: 1x keep-alive leg in PD, same-density boost legs awake, PDS released after the boost legs are on | `wakeup` bench (codes 0 and 255, PD released in the CLK low phase and just after a rising edge, from the PD operating point, final from the awake operating point) | closed on the schematic at four corners: wakeup 38.8 ns tt, 40.0 ss_cold, 33.1 ss_hot, 25.3 ff_hot (Gear), both codes, both PD timings |
-| R2 | Single-rail drive skews bit 7 at the major carry | nagsteer_swcore: dual-rail drivers, gP from Q and gN from QB through identical chains; both Q and QB padded | `glitch` row; `skew` bench (per-bit delay rising and falling) | closed on the schematic at four corners: glitch 0.45 pV.s tt, 0.30 ss_hot (Gear), 0.52 ss_cold, 0.46 ff_hot (trapezoidal, before Gear); open against its budget: the skew bench gives bit 7 rising 6.8 ps ahead of bits 0-6 falling at tt (5.4 ps at ss_cold), past the 4 ps budgeted, though the glitch row holds |
+| R2 | Single-rail drive skews bit 7 at the major carry | nagsteer_swcore: dual-rail drivers, gP from Q and gN from QB through identical chains; both Q and QB padded | `glitch` row; `skew` bench (per-bit delay rising and falling) | closed on the schematic at four corners: glitch 0.453 pV.s tt, 0.521 ss_cold, 0.305 ss_hot, 0.432 ff_hot (CI run A, README); open against its budget: the skew bench gives bit 7 rising 6.8 ps ahead of bits 0-6 falling at tt (5.4 ps at ss_cold), past the 4 ps budgeted, though the glitch row holds |
 | R3 | Switch pair both off at the crossing | make-before-break drivers; tail dip measured | `skew` bench, project row `tail_dip` (<= 50 mV, every corner) | closed on the schematic at tt (25.5 mV) and ss_cold (20.5 mV), skew bench with Gear; ss_hot and ff_hot in the CI run |
 | R4 | DCC dummies from a static capacitance drift with corner | dummies are replicas of the driver input stage with their own loads, counted from the .ac Cin | `cin` bench; `skew` bench at every corner; `glitch` row | closed on the schematic at tt: cin gives Q0/QB0 0.250, Q1/QB1 0.500 and Q2-Q6 1.000 of Q7's load (67.9 fF), as every cell is built from identical slices; skew at tt and ss_cold as under R2 |
 | R5 | DCC blind to wiring | Cin at the latch-output ports of the extracted core | `cin` and `glitch` on the extracted core | not built: the switch core is not drawn yet (pending `swcore_layout`) |
