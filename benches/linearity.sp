@@ -11,12 +11,12 @@ nagsteer linearity: DC transfer and weight walk (architecture, section 4, linear
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../cells/nagsteer_core.spice
 .param vdd=1.8
-* Convergence aid: gmin 1e-9 S across each junction. A bit flip at DC made Newton fail at ~20 %
-* of the sweep points and fall back to gmin stepping (75 % of all iterations, sample 1 at tt);
-* some mismatch samples were far worse (sample 11: 270 fallbacks with gmin 1e-11, 17 with 1e-9,
-* 143 s against 387 s). Cost in accuracy: DNL 0.0585411 against 0.0584302 and INL 0.0447 against
-* 0.0446101 LSB (sample 11, tt), ~1e-4 LSB; the junction current is < 1e-9 x 1.8 V each.
-.option gmin=1e-9
+* Convergence aid: gmin 1e-11 S across each junction (ten times the default). A bit flip at DC
+* made Newton fail at ~20 % of the sweep points and fall back to gmin stepping (75 % of all
+* iterations); with 1e-11 the run at tt, sample 1 needed 20264 iterations against 39083 (66 s
+* against 140 s), with DNL, INL and walk unchanged to 1e-6 LSB. 1e-9 S was faster still but gave
+* wrong operating points at some codes (DNL up to 28 LSB in 18 of 51 samples): not used.
+.option gmin=1e-11
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrefs vrefs 0 {vdd}                $ IREF from a source of its own, never from the measured VDD

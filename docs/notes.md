@@ -26,7 +26,12 @@ netlists of the commit that carries the note.
   2.8093e-05 LSB against 0.201415 / 0.102099 / 2.819e-05 without it (tt, sample 1). The CI run
   on that commit showed samples far worse than sample 1 (sample 11: 270 fallbacks, 387 s with
   eight runs sharing the machine); with 1e-9 S sample 11 needed 17 fallbacks and 143 s, its DNL
-  moving by 1.1e-4 LSB (0.0585411 against 0.0584302). The deck now uses 1e-9 S. Probes that
+  moving by 1.1e-4 LSB (0.0585411 against 0.0584302). CI B, on the commit with 1e-9 S, then showed
+  that 1e-9 S is wrong: 18 of its first 51 samples (tt and ss_cold) gave DNL of 1.3 to 28 LSB,
+  from a few codes whose operating points came out wrong (tt sample 15: DNL -20.2 at code 165,
+  against 0.038 in CI A at 1e-11 S). One sample checked at 1e-9 S (sample 11) had looked right.
+  The deck is back to 1e-11 S, the value CI A ran clean on (14 tt samples, all DNL <= 0.20); CI
+  B was stopped at 26 minutes. Probes that
   did not help (64-code sweep): Sparse, itl2 150-1000, abstol 1e-10/1e-9, vntol 1e-5, rshunt 1e9,
   gminsteps 0/1/3/10/100, optran, a ramped D between codes. With VBN and VBC from ideal sources
   the 64-code sweep needed gmin stepping at 2 points instead of 12: the bias is part of the cause,
