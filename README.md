@@ -45,16 +45,17 @@ run reruns every row at every corner; its table is build/signoff/nagsteer/spec/t
 
 Runs: "sim" is `signoff sim signoff/nagsteer.toml BENCH --corner C` on this commit's netlists
 (trapezoidal: before [spice] options took Gear); "CI A" is `bash .ci/run` on a clean clone of
-commit 652be59 (linearity with gmin 1e-11), started 2026-12-22 19:26 and stopped after 24 minutes
-to take gmin 1e-9 (docs/notes.md), its figures read from its run folders; cells marked CI had not
-been reached. CI B, on a clean clone of commit 3f2c516, started at 19:50 and had not finished
-when this was written. Design benches at tt: cin gives Q0/QB0 0.250, Q1/QB1 0.500,
+commit 652be59 (linearity with gmin 1e-11, as now), started 2026-12-22 19:26 and stopped after
+24 minutes to try a larger gmin, its figures read from its run folders; cells marked CI had not
+been reached. CI B (gmin 1e-9) was stopped at 26 minutes: 1e-9 gave wrong operating points
+(docs/notes.md). CI C, on a clean clone of commit abf4a87 (gmin 1e-11), started at 20:17 and had
+not finished when this was written. Design benches at tt: cin gives Q0/QB0 0.250, Q1/QB1 0.500,
 Q2-Q6 1.000 of Q7's load (67.9 fF); zout gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
 
-CI wall time: not yet measured to the end. CI A had 20 linearity samples done 18.5 minutes after its
-start (glitch and settle at four corners before them), ~1.3 a minute with eight runs sharing the
-machine; from that rate the whole run was headed for ~100 minutes. gmin 1e-9 cut its slowest
-sample from 387 s to 143 s (run alone on a copy of that run folder, beside CI A).
+CI wall time: not yet measured to the end. CI A had 20 linearity samples done 18.5 minutes
+after its start (glitch and settle at four corners before them), ~1.3 a minute with eight runs
+sharing the machine; from that rate a whole run takes ~100 minutes, above the hour aimed at and
+inside the 120-minute limit. The linearity bench's DC sweep is the cost (docs/notes.md).
 
 ## Commands
 
