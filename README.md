@@ -54,8 +54,10 @@ Q2-Q6 1.000 of Q7's load (67.9 fF); zout gives 21.6 MOhm for a unit at DC and 0.
 
 CI wall time: not yet measured to the end. CI A had 20 linearity samples done 18.5 minutes
 after its start (glitch and settle at four corners before them), ~1.3 a minute with eight runs
-sharing the machine; from that rate a whole run takes ~100 minutes, above the hour aimed at and
-inside the 120-minute limit. The linearity bench's DC sweep is the cost (docs/notes.md).
+sharing the machine; CI C had 16 done 19 minutes after its start, ~1.0 a minute. From these rates
+a whole run takes 100 to 130 minutes: above the hour aimed at, and it may pass the 120-minute
+limit. The linearity bench's DC sweep is the cost (docs/notes.md); cutting it is the first open
+item.
 
 ## Commands
 

@@ -48,6 +48,11 @@ netlists of the commit that carries the note.
   for 81 steps with plain sources (tt, trapezoidal). Fix: plain PULSE/PWL sources whose levels and
   PD time are parameters, changed by alterparam and reset. wakeup at tt now runs in 93 s.
 
+- **CI time is still too long**: CI C (gmin 1e-11) had 16 linearity samples done 19 minutes
+  after its start, so a whole run takes 100 to 130 minutes against the 120-minute limit. Open:
+  the DC sweep's gmin-stepping fallbacks, which vary with the mismatch sample (22 to 270 a run),
+  are the cost; next is to isolate the bias node that makes Newton fail at a bit flip.
+
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
   reported at vd7#branch); the first glitch run at tt (old netlist) stopped the same way at 40 ns
