@@ -49,7 +49,7 @@ commit 652be59 (linearity with gmin 1e-11, as now), started 2026-12-22 19:26 and
 24 minutes to try a larger gmin, its figures read from its run folders; cells marked CI had not
 been reached. CI B (gmin 1e-9) was stopped at 26 minutes: 1e-9 gave wrong operating points
 (docs/notes.md). CI C, on a clean clone of commit abf4a87 (gmin 1e-11), started at 20:17 and had
-not finished when this was written. Design benches at tt: cin gives Q0/QB0 0.250, Q1/QB1 0.500,
+not finished when this was written. Design benches at tt (sim): cin gives Q0/QB0 0.250, Q1/QB1 0.500,
 Q2-Q6 1.000 of Q7's load (67.9 fF); zout gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
 
 CI wall time: not yet measured to the end. CI A had 20 linearity samples done 18.5 minutes

@@ -40,7 +40,7 @@ buffer is slower than the D path. (Runs: `signoff sim signoff/nagsteer.toml dtim
 trapezoidal integration, before Gear became the default; the CI run repeats them.)
 
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
-delay later (0.65 ns at tt, the glitch bench's t_lat).
+delay later (0.65 ns at tt: the glitch bench's t_lat, CI run A of the README).
 
 **Power-down.** PD high opens both switches of every cell (both outputs go to VDD through the
 loads), stops the clock at the clock buffer's first gate and keeps a 1x bias leg alive. After PD

@@ -51,7 +51,9 @@ netlists of the commit that carries the note.
 - **CI time is still too long**: CI C (gmin 1e-11) had 16 linearity samples done 19 minutes
   after its start, so a whole run takes 100 to 130 minutes against the 120-minute limit. Open:
   the DC sweep's gmin-stepping fallbacks, which vary with the mismatch sample (22 to 270 a run),
-  are the cost; next is to isolate the bias node that makes Newton fail at a bit flip.
+  are the cost; next is to isolate the bias node that makes Newton fail at a bit flip. The gmin
+  option in the linearity deck is a bench-level aid for what is a circuit-level convergence
+  trouble: it stays only until that node is found.
 
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
