@@ -8,7 +8,7 @@
 * ties VBN to the master (IREF). PDS = PD OR (PD delayed ~5 ns), full swing.
 * Identical legs are one instance with m=N (same density; the layout draws N legs).
 * Unit density: 20 uA per (CS W=5 L=3 + cascode W=4 L=1 + nfet switch W=20 L=0.15),
-* per (pfet W=20 L=1 + pfet switch W=10 L=0.15), per VBC section (W=4 L=1 over W=1 L=2).
+* per (pfet W=10 L=0.5 + pfet switch W=10 L=0.15), per VBC section (W=4 L=1 over W=1 L=2).
 .subckt nagsteer_bias VDD VSS IREF PD VBN VBC PDS
 * ---- master diode (always on), wide-swing: CS gate tied to the cascode drain (IREF)
 XMMC IREF VBC XM VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ master cascode = array cascode, sets CS Vds = array X
@@ -22,7 +22,7 @@ XMBRC PG VBC XBR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 XMBR XBR IREF SBR VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); 1x CS mirrored from master
 XMBRW SBR PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); boost-off switch at the source (strong near VSS)
 * ---- PMOS mirror diodes on PG (0.5x keep-alive + boost)
-XMPK PG PG SPK VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 0.5x PMOS diode; L=1 W/L=10 keeps Vsg ~1.27 V at ss_cold
+XMPK PG PG SPK VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 0.5x PMOS diode, half the boost diode (W=5 L=0.5); PG sits at 0.66 V, Vsg 1.14 V, at tt (linearity deck, sample 1)
 XMPKW SPK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ always-on twin of the pfet source switch
 XMPB PG PG SPB VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); 1x PMOS diode, awake
 XMPBW SPB PDI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); boost-off switch at the source (strong near VDD)
