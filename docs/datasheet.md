@@ -47,6 +47,12 @@ loads), stops the clock at the clock buffer's first gate and keeps a 1x bias leg
 falls, write the code at the next rising CLK edge; the output is within 0.5 LSB of final within
 the wake-up time below.
 
+**Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current state,
+so no PD pulse is needed after the supply comes up. With VDD and the IREF source ramped from 0 V
+in 100 ns, VBC is within 10 % of final 58 ns (tt), 78 ns (ss_cold), 90 ns (ss_hot) and 40 ns
+(ff_hot) after the ramp (startup bench, bias and unit array, sim). Allow the wake-up time after
+that before the first code counts.
+
 ## Characteristics
 
 | row | limit | measured | run |

@@ -34,8 +34,8 @@ netlists of the commit that carries the note.
   B was stopped at 26 minutes. Probes that
   did not help (64-code sweep): Sparse, itl2 150-1000, abstol 1e-10/1e-9, vntol 1e-5, rshunt 1e9,
   gminsteps 0/1/3/10/100, optran, a ramped D between codes. With VBN and VBC from ideal sources
-  the 64-code sweep needed gmin stepping at 2 points instead of 12: the bias is part of the cause,
-  not isolated yet.
+  the 64-code sweep needed gmin stepping at 2 points instead of 12: the bias is part of the cause
+  (its dead state, found after CI C, below).
 - **The second CI try was stopped at 13 minutes**: 16 linearity runs done, ~1.2 a minute
   with eight in parallel (each ~2.7 times slower than alone; eight ngspice runs of ~1 GB each
   share the memory bandwidth), so the 120 runs alone would have taken ~100 minutes. The gmin step
@@ -48,12 +48,23 @@ netlists of the commit that carries the note.
   for 81 steps with plain sources (tt, trapezoidal). Fix: plain PULSE/PWL sources whose levels and
   PD time are parameters, changed by alterparam and reset. wakeup at tt now runs in 93 s.
 
-- **CI time is still too long**: CI C (gmin 1e-11) had 16 linearity samples done 19 minutes
-  after its start, so a whole run takes 100 to 130 minutes against the 120-minute limit. Open:
-  the DC sweep's gmin-stepping fallbacks, which vary with the mismatch sample (22 to 270 a run),
-  are the cost; next is to isolate the bias node that makes Newton fail at a bit flip. The gmin
-  option in the linearity deck is a bench-level aid for what is a circuit-level convergence
-  trouble: it stays only until that node is found.
+- **CI C failed on one linearity run that never ended** (ss_cold, sample 11: ngspice had not
+  finished after 15 minutes; the whole CI run took 61 minutes, so the DC sweep's cost fits the
+  limit). The run folder showed the sweep at one point passing dynamic gmin stepping (failed),
+  true gmin stepping (failed), source stepping (failed) and then a transient operating point that
+  did not end. Cause: the bias had a second, dead state. Its loop IREF -> reference legs -> PG ->
+  VBC -> cascodes of those same legs holds with VBC = 0: every cascode off, no current into PG,
+  IREF pulled up to its source's compliance. Gmin stepping from a bad iterate could slide into
+  it. The same fault stops a cold power-up: bias alone, tt, supply and IREF source ramped from 0
+  in 100 ns (uic), VBC was 16 mV and IREF 2.38 V at 2 us. Fix: a start-up source follower from
+  IREF onto VBC (nagsteer_bias, XMSU), off by 0.32-0.43 V when awake (op of the linearity deck,
+  sample 11, four corners). The same cold ramp now brings VBC to 90 % of final 58 ns after the
+  ramp (startup bench, tt, project row bias_startup), and the sample-11 deck that had hung ran
+  through in 3 min 12 s with every fallback ending in dynamic gmin stepping (ngspice on a copy of
+  the run folder with signoff's .spiceinit, one core). Reproducing it needs signoff's .spiceinit
+  (SPICE_USERINIT_DIR): without `ngbehavior=hsa` the same deck runs with 8 fallbacks and gives a
+  full-scale current 8 % low (4.66 against 5.06 mA at ss_cold), so a run outside signoff is no
+  check of these figures.
 
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
