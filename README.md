@@ -22,43 +22,36 @@ signoff/pending with everything else not met.
 
 ## Results
 
-Schematic of the whole DAC (no layout yet), KLU, Gear unless the run says trapezoidal. Each
-figure names its run:
-`signoff sim signoff/nagsteer.toml BENCH --corner C`, one run, no mismatch unless said. The CI
-run reruns every row at every corner; its table is build/signoff/nagsteer/spec/table.md.
+Schematic of the whole DAC (no layout yet), KLU and Gear. Every figure below is from CI run D:
+`bash .ci/run` on a clean clone of commit b7a858e (with the shared documents beside it), started
+2026-12-22 22:52; it passed (SIGNOFF OPEN: the open rows are the model's, on the pending list)
+in 3139 s. Its table is build/signoff/nagsteer/spec/table.md of such a run. Linearity rows are the
+worst of 30 mismatch samples at each corner.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | run |
-|---|---|---|---|---|---|---|
-| glitch, 127 to 128 and back (pV.s) | <= 3 (stretch 1.5) | 0.453 | 0.521 | 0.305 | 0.432 | CI A |
-| settle, full-scale step to 0.5 LSB (ns) | <= 5 | 1.256 | 1.534 | 1.543 | 1.142 | CI A |
-| DNL, worst sample (LSB) | <= 0.5 | 0.201 (14 of 30 samples, gmin 1e-11) | CI | CI | CI | CI A |
-| INL, worst sample (LSB) | <= 0.5 | 0.102 (14 of 30 samples, gmin 1e-11) | CI | CI | CI | CI A |
-| walk against sweep (LSB) | <= 0.1 | 3.1e-05 (14 of 30 samples) | - | - | - | CI A |
-| wakeup (ns) | <= 100 | 38.8 | 40.0 | 33.1 | 25.3 | sim, Gear |
-| power, code ramp (mW) | <= 24 | 10.56 | - | - | - | sim, trapezoidal |
-| power-down current (uA) | <= 60 | - | - | - | 52.8 | sim, trapezoidal |
-| tail dip (mV, project row) | <= 50 | 25.5 | 20.5 | CI | CI | sim, Gear |
-| D setup needed (ps, project row) | <= 100 | -106 | -142 | -144 | -89 | sim (ss_hot Gear, others trapezoidal) |
-| D hold needed (ps, project row) | <= 300 | 113 | 167 | 152 | 91 | sim (as above) |
-| bias start-up after a cold supply ramp (ns, project row) | <= 1000 | 57.9 | 78.3 | 89.5 | 39.7 | sim, Gear |
-| SFDR, model (dBc) | >= 48 | not built | | | | pending |
-| model against extracted glitch | <= 1 | not built | | | | pending |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| glitch, 127 to 128 and back (pV.s) | <= 3 (stretch 1.5) | 0.453 | 0.521 | 0.305 | 0.432 |
+| settle, full-scale step to 0.5 LSB (ns) | <= 5 | 1.256 | 1.534 | 1.543 | 1.142 |
+| DNL, worst of 30 samples (LSB) | <= 0.5 | 0.244 | 0.297 | 0.207 | 0.211 |
+| INL, worst of 30 samples (LSB) | <= 0.5 | 0.149 | 0.181 | 0.129 | 0.129 |
+| walk against sweep, worst of 30 samples (LSB) | <= 0.1 | 3.6e-05 | - | - | - |
+| wakeup (ns) | <= 100 | 38.9 | 40.0 | 33.0 | 25.3 |
+| power, code ramp (mW) | <= 24 | 10.55 | - | - | - |
+| power-down current (uA) | <= 60 | - | - | - | 52.6 |
+| tail dip (mV, project row) | <= 50 | 25.5 | 20.5 | 22.3 | 29.2 |
+| D setup needed (ps, project row) | <= 100 | -107 | -142 | -144 | -90 |
+| D hold needed (ps, project row) | <= 300 | 114 | 168 | 152 | 92 |
+| bias start-up after a cold supply ramp (ns, project row) | <= 1000 | 57.9 | 78.3 | 89.5 | 39.7 |
+| SFDR, model (dBc) | >= 48 | not built (pending) | | | |
+| model against extracted glitch | <= 1 | not built (pending) | | | |
 
-Runs: "sim" is `signoff sim signoff/nagsteer.toml BENCH --corner C` on this commit's netlists
-(trapezoidal: before [spice] options took Gear); "CI A" is `bash .ci/run` on a clean clone of
-commit 652be59 (linearity with gmin 1e-11, as now), started 2026-12-22 19:26 and stopped after
-24 minutes to try a larger gmin, its figures read from its run folders; cells marked CI had not
-been reached. CI B (gmin 1e-9) was stopped at 26 minutes: 1e-9 gave wrong operating points
-(docs/notes.md). CI C, on a clean clone of commit abf4a87 (gmin 1e-11), started at 20:17 and had
-not finished when this was written. Design benches at tt (sim): cin gives Q0/QB0 0.250, Q1/QB1 0.500,
-Q2-Q6 1.000 of Q7's load (67.9 fF); zout gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
+Design benches at tt (`signoff sim signoff/nagsteer.toml zout cin --corner tt`, one run each, on
+commit b7a858e): cin gives Q0/QB0 0.250, Q1/QB1 0.500, Q2-Q6 1.000 of Q7's load (67.9 fF); zout
+gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
 
-CI wall time: not yet measured to the end. CI A had 20 linearity samples done 18.5 minutes
-after its start (glitch and settle at four corners before them), ~1.3 a minute with eight runs
-sharing the machine; CI C had 16 done 19 minutes after its start, ~1.0 a minute. From these rates
-a whole run takes 100 to 130 minutes: above the hour aimed at, and it may pass the 120-minute
-limit. The linearity bench's DC sweep is the cost (docs/notes.md); cutting it is the first open
-item.
+CI wall time: 3139 s (52 minutes) in run D on this machine's 8 cores. The 120 linearity runs (a
+DC sweep of 256 codes and 14 walk states each) take most of it; earlier tries and what they
+taught are in docs/notes.md.
 
 ## Commands
 

@@ -37,10 +37,10 @@ every corner against the rule's t_su and t_h):
 
 A negative setup means D may arrive after the CLK pin rises: the clock path through the clock
 buffer is slower than the D path. (Runs: `signoff sim signoff/nagsteer.toml dtiming --corner C`,
-trapezoidal integration, before Gear became the default; the CI run repeats them.)
+trapezoidal integration, before Gear became the default. CI run D, with Gear, gave setup -107/-142/-144/-90 ps and hold 114/168/152/92 ps at tt/ss_cold/ss_hot/ff_hot.)
 
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
-delay later (0.65 ns at tt: the glitch bench's t_lat, CI run A of the README).
+delay later (0.65 ns at tt: the glitch bench's t_lat, CI run D of the README).
 
 **Power-down.** PD high opens both switches of every cell (both outputs go to VDD through the
 loads), stops the clock at the clock buffer's first gate and keeps a 1x bias leg alive. After PD
@@ -50,20 +50,20 @@ the wake-up time below.
 **Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current state,
 so no PD pulse is needed after the supply comes up. With VDD and the IREF source ramped from 0 V
 in 100 ns, VBC is within 10 % of final 58 ns (tt), 78 ns (ss_cold), 90 ns (ss_hot) and 40 ns
-(ff_hot) after the ramp (startup bench, bias and unit array, sim). Allow the wake-up time after
+(ff_hot) after the ramp (startup bench, bias and unit array, CI run D). Allow the wake-up time after
 that before the first code counts.
 
 ## Characteristics
 
 | row | limit | measured | run |
 |---|---|---|---|
-| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.31-0.52 pV.s over four corners (tt 0.45) | glitch, CI run A (README) |
-| full-scale settling to 0.5 LSB | <= 5 ns | 1.14-1.54 ns over four corners (tt 1.26) | settle, CI run A |
-| DNL, INL | <= 0.5 LSB | DNL 0.20, INL 0.10 LSB, worst of 14 samples at tt so far | linearity, CI run A |
-| wake-up | <= 100 ns | 25-40 ns over four corners (tt 38.8) | wakeup, sim, Gear |
-| power, code ramp, tt | <= 24 mW | 10.6 mW | power, sim, trapezoidal |
-| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.8 uA | powerdown, sim, trapezoidal |
-| weight walk against the code sweep | <= 0.1 LSB | 3.1e-05 LSB, worst of 14 samples at tt so far | linearity, CI run A |
+| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.31-0.52 pV.s over four corners (tt 0.45) | glitch, CI run D (README) |
+| full-scale settling to 0.5 LSB | <= 5 ns | 1.14-1.54 ns over four corners (tt 1.26) | settle, CI run D |
+| DNL, INL | <= 0.5 LSB | DNL 0.30, INL 0.18 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run D |
+| wake-up | <= 100 ns | 25-40 ns over four corners (tt 38.9) | wakeup, CI run D |
+| power, code ramp, tt | <= 24 mW | 10.55 mW | power, CI run D |
+| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.6 uA | powerdown, CI run D |
+| weight walk against the code sweep | <= 0.1 LSB | 3.6e-05 LSB, worst of 30 samples at tt | linearity, CI run D |
 | SFDR, 19 MHz tone | >= 48 dBc | not built | model (pending) |
 
 ## Test mode

@@ -35,7 +35,9 @@ netlists of the commit that carries the note.
   did not help (64-code sweep): Sparse, itl2 150-1000, abstol 1e-10/1e-9, vntol 1e-5, rshunt 1e9,
   gminsteps 0/1/3/10/100, optran, a ramped D between codes. With VBN and VBC from ideal sources
   the 64-code sweep needed gmin stepping at 2 points instead of 12: the bias is part of the cause
-  (its dead state, found after CI C, below).
+  (its dead state, found after CI C and fixed, below, explains the run that never ended; the
+  number of fallbacks did not fall with that fix: 37 to 265 a run, linearity at ss_cold, 30
+  samples, sim).
 - **The second CI try was stopped at 13 minutes**: 16 linearity runs done, ~1.2 a minute
   with eight in parallel (each ~2.7 times slower than alone; eight ngspice runs of ~1 GB each
   share the memory bandwidth), so the 120 runs alone would have taken ~100 minutes. The gmin step
@@ -59,12 +61,15 @@ netlists of the commit that carries the note.
   in 100 ns (uic), VBC was 16 mV and IREF 2.38 V at 2 us. Fix: a start-up source follower from
   IREF onto VBC (nagsteer_bias, XMSU), off by 0.32-0.43 V when awake (op of the linearity deck,
   sample 11, four corners). The same cold ramp now brings VBC to 90 % of final 58 ns after the
-  ramp (startup bench, tt, project row bias_startup), and the sample-11 deck that had hung ran
-  through in 3 min 12 s with every fallback ending in dynamic gmin stepping (ngspice on a copy of
-  the run folder with signoff's .spiceinit, one core). Reproducing it needs signoff's .spiceinit
-  (SPICE_USERINIT_DIR): without `ngbehavior=hsa` the same deck runs with 8 fallbacks and gives a
-  full-scale current 8 % low (4.66 against 5.06 mA at ss_cold), so a run outside signoff is no
-  check of these figures.
+  ramp (startup bench, tt, project row bias_startup). The sample-11 deck with the device added
+  ran through in 3 min 12 s, every fallback ending in dynamic gmin stepping (ngspice on a copy of
+  the run folder with signoff's .spiceinit, one core; the added device shifts the mismatch
+  draws, so this is not the same sample), and all 30 linearity samples at ss_cold then ran with no
+  failed fallback: DNL <= 0.297, INL <= 0.181 LSB (sim, ss_cold, 30 samples, 17 minutes on eight
+  cores). Reproducing such a run needs signoff's .spiceinit
+  (SPICE_USERINIT_DIR): without its `ngbehavior=hsa`, samples 10 and 11 at ss_cold ran with 8
+  fallbacks each, and sample 10 gave a full-scale current of 4.66 mA against 5.06 mA with it, so
+  a run outside signoff is no check of these figures.
 
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
