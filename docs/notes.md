@@ -13,9 +13,10 @@ netlists of the commit that carries the note.
   parallel slices (and bias legs, and DCC dummies) are one instance with m=n on each device,
   electrically the same circuit (the layout still draws n); KLU as the solver (operating point
   3.8 s on the old netlist); a 20 ps step cap. glitch at tt now runs in 66 s.
-- **Glitch step cap**: glitch at tt gives 0.453 pV.s with a 20 ps cap (Gear) and 0.475 pV.s with
-  a 5 ps cap (same netlist, ngspice run directly on a copy of the run folder): the 20 ps cap used in CI reads ~5 %
-  low, far inside the 3 pV.s limit.
+- **Glitch step cap**: glitch at tt gives 0.453 pV.s with the 20 ps cap of the deck and 0.475
+  pV.s with a 5 ps cap (Gear; ngspice on a copy of CI run D's glitch/tt run folder with signoff's
+  .spiceinit, cap edited, then measure.glitch): the 20 ps cap used in CI reads ~5 % low, far
+  inside the 3 pV.s limit.
 - **Linearity by alter + op took ~2 s a code** (each op starts again and most need gmin
   stepping): 120 runs would not fit in CI. Fix, in three steps: (1) the 256 codes are one .dc
   sweep of the code source (each point starts from the one before); (2) in Gray order, so one bit
@@ -38,6 +39,9 @@ netlists of the commit that carries the note.
   (its dead state, found after CI C and fixed, below, explains the run that never ended; the
   number of fallbacks did not fall with that fix: 37 to 265 a run, linearity at ss_cold, 30
   samples, sim).
+  The single-sample figures of this bullet that came from ngspice run by hand on a copy of a run
+  folder (not from signoff or CI) were not recorded with the .spiceinit they used; the CI C note
+  below shows that without signoff's the same deck behaves otherwise. The CI runs named had it.
 - **The second CI try was stopped at 13 minutes**: 16 linearity runs done, ~1.2 a minute
   with eight in parallel (each ~2.7 times slower than alone; eight ngspice runs of ~1 GB each
   share the memory bandwidth), so the 120 runs alone would have taken ~100 minutes. The gmin step
