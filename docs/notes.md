@@ -56,7 +56,8 @@ netlists of the commit that carries the note.
 
 - **CI C failed on one linearity run that never ended** (ss_cold, sample 11: ngspice had not
   finished after 15 minutes; the whole CI run took 61 minutes, so the DC sweep's cost fits the
-  limit). The run folder showed the sweep at one point passing dynamic gmin stepping (failed),
+  limit). A rerun of that sample here (signoff sim, same deck) showed the sweep at one point
+  passing dynamic gmin stepping (failed),
   true gmin stepping (failed), source stepping (failed) and then a transient operating point that
   did not end. Cause: the bias had a second, dead state. Its loop IREF -> reference legs -> PG ->
   VBC -> cascodes of those same legs holds with VBC = 0: every cascode off, no current into PG,
@@ -67,13 +68,15 @@ netlists of the commit that carries the note.
   sample 11, four corners). The same cold ramp now brings VBC to 90 % of final 58 ns after the
   ramp (startup bench, tt, project row bias_startup). The sample-11 deck with the device added
   ran through in 3 min 12 s, every fallback ending in dynamic gmin stepping (ngspice on a copy of
-  the run folder with signoff's .spiceinit, one core; the added device shifts the mismatch
+  the run folder with signoff's .spiceinit, one core, and an optran setting that no point
+  reached; the added device shifts the mismatch
   draws, so this is not the same sample), and all 30 linearity samples at ss_cold then ran with no
   failed fallback: DNL <= 0.297, INL <= 0.181 LSB (sim, ss_cold, 30 samples, 17 minutes on eight
   cores). Reproducing such a run needs signoff's .spiceinit
   (SPICE_USERINIT_DIR): without its `ngbehavior=hsa`, samples 10 and 11 at ss_cold ran with 8
   fallbacks each, and sample 10 gave a full-scale current of 4.66 mA against 5.06 mA with it, so
-  a run outside signoff is no check of these figures.
+  a run outside signoff is no check of these figures. The gmin of 1e-11 S in the linearity deck
+  stays as a speed aid only: the fix did not change the number of fallbacks.
 
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
