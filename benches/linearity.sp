@@ -5,17 +5,19 @@ nagsteer linearity: DC transfer and weight walk (architecture, section 4, linear
 * walk states (all-off, cells 0..11 alone, all-on) with TEST_EN high and T from the bench.
 * Bits and T lines are decoded from two control sources by B-sources (bench only). The sweep
 * visits the codes in Gray order, code = s XOR (s >> 1) at sweep step s, so one bit moves a step
-* (fewer points need gmin stepping: 116 s against 142 s a run at tt, sample 1); the post
+* (fewer points need gmin stepping; a hand run at tt, sample 1, on an earlier netlist took 116 s
+* against 142 s in binary order, docs/notes.md); the post
 * puts them back in code order.
 * Post: measure/linearity.py reads linearity.txt, 270 operating points.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../cells/nagsteer_core.spice
 .param vdd=1.8
-* Convergence aid: gmin 1e-11 S across each junction (ten times the default). A bit flip at DC
-* made Newton fail at ~20 % of the sweep points and fall back to gmin stepping (75 % of all
-* iterations); with 1e-11 the run at tt, sample 1 needed 20264 iterations against 39083 (66 s
-* against 140 s), with DNL, INL and walk unchanged to 1e-6 LSB. 1e-9 S was faster still but gave
-* wrong operating points at some codes (DNL up to 28 LSB in 18 of 51 samples): not used.
+* Speed aid: gmin 1e-11 S across each junction (ten times the default). A bit flip at DC often
+* makes Newton fail and fall back to gmin stepping (25 to 270 points a run). Checked against the
+* default gmin (signoff sim, tt, samples 1-4, eight runs sharing eight cores): DNL and INL agree
+* within 1.4e-6 LSB, the walk error is noise-level either way (<= 7.2e-5 LSB), and the four runs
+* took 1348 s against 1786 s. 1e-9 S gave wrong operating points at some codes (DNL up to 28 LSB
+* in 18 of 51 samples, CI B): not used.
 .option gmin=1e-11
 Vdd vdd 0 {vdd}
 Vss vss 0 0

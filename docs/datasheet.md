@@ -31,13 +31,13 @@ every corner against the rule's t_su and t_h):
 
 | corner | setup needed (ps) | hold needed (ps) | CLK to latch output (ps) |
 |---|---|---|---|
-| tt, 1.8 V, 25 C | -106 | 113 | 384 |
-| ss, 1.62 V, -40 C | -142 | 167 | 529 |
-| ff, 1.98 V, 85 C | -89 | 91 | 316 |
+| tt, 1.8 V, 25 C | -107 | 114 | 385 |
+| ss, 1.62 V, -40 C | -142 | 168 | 529 |
+| ss, 1.62 V, 85 C | -144 | 152 | 539 |
+| ff, 1.98 V, 85 C | -90 | 92 | 317 |
 
 A negative setup means D may arrive after the CLK pin rises: the clock path through the clock
-buffer is slower than the D path. (Runs: `signoff sim signoff/nagsteer.toml dtiming --corner C`,
-trapezoidal integration, before Gear became the default. CI run D, with Gear, gave setup -107/-142/-144/-90 ps and hold 114/168/152/92 ps at tt/ss_cold/ss_hot/ff_hot.)
+buffer is slower than the D path. (Run: the dtiming bench in CI run D of the README, Gear.)
 
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
 delay later (0.65 ns at tt: the glitch bench's t_lat, CI run D of the README).
@@ -49,8 +49,9 @@ the wake-up time below.
 
 **Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current state,
 so no PD pulse is needed after the supply comes up. With VDD and the IREF source ramped from 0 V
-in 100 ns, VBC is within 10 % of final 58 ns (tt), 78 ns (ss_cold), 90 ns (ss_hot) and 40 ns
-(ff_hot) after the ramp (startup bench, bias and unit array, CI run D). Allow the wake-up time after
+in 100 ns, the unit array current holds above 90 % of its final value 163 ns (tt), 185 ns
+(ss_cold), 197 ns (ss_hot) and 144 ns (ff_hot) from the start of the ramp (startup bench, bias and
+unit array, the final CI run of the README). Allow the wake-up time after
 that before the first code counts.
 
 ## Characteristics

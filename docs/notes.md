@@ -65,8 +65,8 @@ netlists of the commit that carries the note.
   it. The same fault stops a cold power-up: bias alone, tt, supply and IREF source ramped from 0
   in 100 ns (uic), VBC was 16 mV and IREF 2.38 V at 2 us. Fix: a start-up source follower from
   IREF onto VBC (nagsteer_bias, XMSU), off by 0.32-0.43 V when awake (op of the linearity deck,
-  sample 11, four corners). The same cold ramp now brings VBC to 90 % of final 58 ns after the
-  ramp (startup bench, tt, project row bias_startup). The sample-11 deck with the device added
+  sample 11, four corners). With the device the bias starts from a cold ramp at every corner
+  (startup bench, project row bias_startup; figures in the README). The sample-11 deck with the device added
   ran through in 3 min 12 s, every fallback ending in dynamic gmin stepping (ngspice on a copy of
   the run folder with signoff's .spiceinit, one core, and an optran setting that no point
   reached; the added device shifts the mismatch
@@ -76,7 +76,10 @@ netlists of the commit that carries the note.
   (SPICE_USERINIT_DIR): without its `ngbehavior=hsa`, samples 10 and 11 at ss_cold ran with 8
   fallbacks each, and sample 10 gave a full-scale current of 4.66 mA against 5.06 mA with it, so
   a run outside signoff is no check of these figures. The gmin of 1e-11 S in the linearity deck
-  stays as a speed aid only: the fix did not change the number of fallbacks.
+  stays as a speed aid only: the fix did not change the number of fallbacks. Checked with signoff
+  on the netlist with the start-up device (tt, samples 1-4, eight runs sharing eight cores): DNL
+  and INL agree with the default gmin within 1.4e-6 LSB, and the four runs took 1348 s against
+  1786 s.
 
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
@@ -93,6 +96,15 @@ netlists of the commit that carries the note.
 - **dtiming first cut moved D while CLK was falling** (ts = 2.5 ns put the D edge on the first
   CLK fall at 0.5 ns, so the reference delay was measured on a latch that had taken the new value
   early). Fix: ts <= 2 ns.
+- **The first startup bench passed a dead bias**: it timed VBC against 90 % of VBC's own value at
+  2 us, and a dead bias is its own end state (without the start-up device: VBC 0.16 V at 2 us,
+  "met" at -10 ns; tt). Fix: the bench judges the function, the unit array current against 255 x
+  the reference current actually delivered, prints no figure when that ratio ends below 0.5 (a
+  dead bias gives ~1e-6), and times 90 % of the final current. measure/tests/test_startup.py runs
+  it on a copy with the start-up device removed (a planted patch) and expects no value.
+- **`.meas ... when v(vbc)='0.9*vbc_v'` stopped ngspice** ("Undefined parameter [vbc_v]") under
+  signoff's HSPICE-compatible parsing: a .meas result is not a netlist parameter. Fix: the
+  measures run in the control block, the threshold passed as `$&thr`.
 
 ## nagsteer_swcore (from its designer's notes, first cut, tt)
 - **Break-before-make at the first try**: NOR2 pull-down L = 0.30 and AOI p-stack 0.84 put the
