@@ -22,11 +22,12 @@ signoff/pending with everything else not met.
 
 ## Results
 
-Schematic of the whole DAC (no layout yet), KLU and Gear. Every figure below is from CI run D:
-`bash .ci/run` on a clean clone of commit b7a858e (with the shared documents beside it), started
-2026-12-22 22:52; it passed (SIGNOFF OPEN: the open rows are the model's, on the pending list)
-in 3139 s. Its table is build/signoff/nagsteer/spec/table.md of such a run. Linearity rows are the
-worst of 30 mismatch samples at each corner.
+Schematic of the whole DAC (no layout yet), KLU and Gear. Every figure below is from CI run E:
+`bash .ci/run` on a clean clone of commit 9f6247b (with the shared documents beside it), started
+2026-12-23 00:09; it passed (SIGNOFF OPEN: the open rows are the model's, on the pending list)
+in 3245 s. Its table is build/signoff/nagsteer/spec/table.md of such a run. Linearity rows are the
+worst of 30 mismatch samples at each corner. (CI run D, on b7a858e, gave the same value for every
+row but bias_startup, whose bench was then redefined: docs/notes.md.)
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -49,7 +50,7 @@ Design benches at tt (`signoff sim signoff/nagsteer.toml zout cin --corner tt`, 
 commit b7a858e): cin gives Q0/QB0 0.250, Q1/QB1 0.500, Q2-Q6 1.000 of Q7's load (67.9 fF); zout
 gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
 
-CI wall time: 3139 s (52 minutes) in run D on this machine's 8 cores. The 120 linearity runs (a
+CI wall time: 3245 s (54 minutes) in run E on this machine's 8 cores (3139 s in run D). The 120 linearity runs (a
 DC sweep of 256 codes and 14 walk states each) take most of it; earlier tries and what they
 taught are in docs/notes.md.
 

@@ -37,10 +37,10 @@ every corner against the rule's t_su and t_h):
 | ff, 1.98 V, 85 C | -90 | 92 | 317 |
 
 A negative setup means D may arrive after the CLK pin rises: the clock path through the clock
-buffer is slower than the D path. (Run: the dtiming bench in CI run D of the README, Gear.)
+buffer is slower than the D path. (Run: the dtiming bench in CI run E of the README, Gear.)
 
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
-delay later (0.65 ns at tt: the glitch bench's t_lat, CI run D of the README).
+delay later (0.65 ns at tt: the glitch bench's t_lat, CI run E of the README).
 
 **Power-down.** PD high opens both switches of every cell (both outputs go to VDD through the
 loads), stops the clock at the clock buffer's first gate and keeps a 1x bias leg alive. After PD
@@ -51,20 +51,20 @@ the wake-up time below.
 so no PD pulse is needed after the supply comes up. With VDD and the IREF source ramped from 0 V
 in 100 ns, the unit array current holds above 90 % of its final value 163 ns (tt), 185 ns
 (ss_cold), 197 ns (ss_hot) and 144 ns (ff_hot) from the start of the ramp (startup bench, bias and
-unit array, the final CI run of the README). Allow the wake-up time after
+unit array, CI run E of the README). Allow the wake-up time after
 that before the first code counts.
 
 ## Characteristics
 
 | row | limit | measured | run |
 |---|---|---|---|
-| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.31-0.52 pV.s over four corners (tt 0.45) | glitch, CI run D (README) |
-| full-scale settling to 0.5 LSB | <= 5 ns | 1.14-1.54 ns over four corners (tt 1.26) | settle, CI run D |
-| DNL, INL | <= 0.5 LSB | DNL 0.30, INL 0.18 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run D |
-| wake-up | <= 100 ns | 25-40 ns over four corners (tt 38.9) | wakeup, CI run D |
-| power, code ramp, tt | <= 24 mW | 10.55 mW | power, CI run D |
-| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.6 uA | powerdown, CI run D |
-| weight walk against the code sweep | <= 0.1 LSB | 3.6e-05 LSB, worst of 30 samples at tt | linearity, CI run D |
+| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.31-0.52 pV.s over four corners (tt 0.45) | glitch, CI run E (README) |
+| full-scale settling to 0.5 LSB | <= 5 ns | 1.14-1.54 ns over four corners (tt 1.26) | settle, CI run E |
+| DNL, INL | <= 0.5 LSB | DNL 0.30, INL 0.18 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run E |
+| wake-up | <= 100 ns | 25-40 ns over four corners (tt 38.9) | wakeup, CI run E |
+| power, code ramp, tt | <= 24 mW | 10.55 mW | power, CI run E |
+| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.6 uA | powerdown, CI run E |
+| weight walk against the code sweep | <= 0.1 LSB | 3.6e-05 LSB, worst of 30 samples at tt | linearity, CI run E |
 | SFDR, 19 MHz tone | >= 48 dBc | not built | model (pending) |
 
 ## Test mode
