@@ -1,10 +1,10 @@
-# Nagsteer: `make` runs the sign-off; `make test` runs the known-answer tests and the sign-off.
+# Nagsteer build and sign-off
 VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= /tmp/nagsteer-pip-cache
 
-.PHONY: all signoff test pytest array
+.PHONY: all signoff swcore test pytest array layout extracted crossings
 
 all: signoff
 
@@ -13,14 +13,50 @@ $(PY): requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $(PY)
 
-signoff: $(PY)
+signoff: $(PY) extracted
 	signoff run signoff/nagsteer.toml
+
+swcore: $(PY) layout
+	signoff run signoff/swcore.toml
 
 pytest: $(PY)
 	$(PY) -m pytest -q measure/tests
 
-test: pytest signoff
+test: pytest swcore signoff
 
 # cells/nagsteer_array.spice is generated; rerun after editing the generator.
 array:
 	python3 cells/gen_array.py > cells/nagsteer_array.spice
+
+# Draw the switch core into a clean build/layout; Magic's own log is build/layout/draw.log.
+layout:
+	rm -rf build/layout build/extracted
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/nagsteer_swcore.tcl > draw.log 2>&1
+	@if grep -q "^Error" build/layout/draw.log || ! test -s build/layout/nagsteer_swcore.mag; then tail -n 20 build/layout/draw.log; exit 1; fi
+	@echo "layout: wrote build/layout/nagsteer_swcore.mag"
+
+# Extract the drawn core and merge its parallel fingers: the netlist every nagsteer bench runs.
+extracted: layout
+	signoff extract signoff/swcore.toml
+	python3 layout/merge_fingers.py build/extracted/nagsteer_swcore.spice build/layout/nagsteer_swcore.merged.spice
+
+# Run each block's shortest bench once at the crossings of the specification's ranges (outside CI);
+# the logs land in build/crossings.
+CROSSINGS := x_ss_hv_cold x_ff_lv_hot x_ff_hv_cold x_ss_rc_low x_ff_rc_high
+CROSSING_BENCHES := startup fullscale margin latch dtiming zout powerdown glitch
+crossings: $(PY) extracted
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for config in nagsteer swcore; do \
+	  { echo 'include = "signoff/'$$config'.toml"'; echo 'name = "crossings-'$$config'"'; cat benches/crossings.corners; } > build/crossings/$$config.toml; \
+	done
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "$$bench $$corner"; \
+	    signoff sim build/crossings/nagsteer.toml $$bench --corner $$corner --out build/crossings/run.$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 & \
+	  done; \
+	  signoff sim build/crossings/swcore.toml swspread --corner $$corner --out build/crossings/run.swspread.$$corner > build/crossings/swspread.$$corner.log 2>&1 & \
+	  wait; \
+	done
+	grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log

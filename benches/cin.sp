@@ -1,31 +1,25 @@
 nagsteer_swcore cin: dynamic input capacitance at every latch-output port (DCC check)
 * Cin = -Im(I)/(2 pi f v) by .ac at f = 100 MHz, v = 1 V, at three DC operating points of the
 * port: low (0), mid (vdd/2) and high (vdd); the complementary port sits at vdd - level, all
-* other bits at Q=0/QB=vdd. Tails Ck held by ideal sinks of the cell currents (bench only),
-* IOUTP/IOUTN through 50 ohm to VDD, PDS=0, TEST_EN=0, T=0.
+* other bits at Q=0/QB=vdd. Tails Ck fed by the unit array and its bias, as in service,
+* IOUTP/IOUTN through 50 ohm to VDD, PD and TEST_EN low, T=0.
 * Prints cin_<port>_<lo|mid|hi>_ff, cin_<port>_ff (mean of the three) and
 * ratio_<port> = cin_<port>_ff / cin_q7_ff (want 0.25 for q0/qb0, 0.5 for q1/qb1, 1 otherwise;
 * qb ports are referred to cin_qb7_ff).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/nagsteer_swcore.spice
+.include ../cells/nagsteer_bias.spice
+.include ../cells/nagsteer_array.spice
 .param vdd=1.8
 Vdd vdd 0 {vdd}
-Vpds pds 0 0
 Vte te 0 0
 Rp vdd outp 50
 Rn vdd outn 50
-I0 c0 0 20u
-I1 c1 0 40u
-I2 c2 0 80u
-I3 c3 0 160u
-I4 c4 0 320u
-I5 c5 0 640u
-I6 c6 0 640u
-I7 c7 0 640u
-I8 c8 0 640u
-I9 c9 0 640u
-I10 c10 0 640u
-I11 c11 0 640u
+Vrefs vrefs 0 {vdd}
+Iiref vrefs iref 20u
+Vpd pd 0 0
+xbias vdd 0 iref pd vbn vbc pds nagsteer_bias
+xarr 0 vbn vbc c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 nagsteer_array
 Vq0 q0 0 dc 0 ac 0
 Vqb0 qb0 0 dc {vdd} ac 0
 Vq1 q1 0 dc 0 ac 0

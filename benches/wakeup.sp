@@ -1,29 +1,45 @@
-nagsteer wakeup: PD falling to output within 0.5 LSB of final (architecture, section 4, wakeup)
-* Two macros in one deck, xa at code 255 and xb at code 0 (D held), CLK running, 50 ps edges:
-* rising edges start at 5 ns + 10 ns * j. Each run starts from the power-down operating point
-* (PD high, the latch states set by .ic to the held code, so none is left metastable).
-* Final: the awake operating point with CLK held high (latches transparent) and PD low.
-* Run 1: PD falls at 32.5 ns, in the CLK low phase; run 2: at 45.1 ns, just after a rising edge.
-* Post: measure/wakeup.py, t_wake_ns = largest of the four.
+nagsteer wakeup: PD falling to the output within 0.5 LSB of final
+* Two macros in one deck, xa at code 255 and xb at code 0 (D held), CLK running with 50 ps edges,
+* rising edges at 5 ns + 10 ns * j. The pins are driven from a host supply of their own: CLK
+* through host_clock, PD, TEST_EN and D through host_logic, IREF from host_iref. Each run starts
+* from the power-down operating point (PD high, the latch states set by .ic to the held code, so
+* none is left metastable). Final: the awake operating point with CLK held high (latches
+* transparent) and PD low. Run 1: PD falls at 32.5 ns, in the CLK low phase; run 2: at 45.1 ns,
+* just after a rising edge. PD is written at the pins. Post: measure/wakeup.py.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/nagsteer_core.spice
+.include host.spice
 .param vdd=1.8
+
+* supplies: the host's is never the measured VDD
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vrefs vrefs 0 {vdd}                $ IREF from sources of their own, never from the measured VDD
-Iirefa vrefs irefa 20u
-Iirefb vrefs irefb 20u
-* CLK and PD are plain sources set by parameters: ckop = 1 holds CLK high at t = 0 and pdop = 1
-* holds PD low at t = 0 (the awake operating point); pdt is PD's fall. (CLK and PD first came
-* from B-sources scaling unit waves: the transient then took ~39 Newton iterations a step.)
+Vhost host 0 {vdd}
+
+* CLK and PD as plain sources set by parameters: ckop = 1 holds CLK high at t = 0 and pdop = 1
+* holds PD low at t = 0 (the awake operating point); pdt is PD's fall. B-sources here cost ~39
+* Newton iterations a step.
 .param ckop=0 pdop=0 pdt=32.5n
-Vclk clk 0 PULSE({vdd*ckop} {vdd} 5n 50p 50p 4.95n 10n)
-Vpd pd 0 PWL(0 {vdd*(1-pdop)} {pdt-25p} {vdd*(1-pdop)} {pdt+25p} 0)
-Vten ten 0 0
-Vhi hi 0 {vdd}
-xa vdd vss irefa clk pd ten hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 outap outan nagsteer_core
-xb vdd vss irefb clk pd ten 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outbp outbn nagsteer_core
-Rlap vdd outap 50                  $ output loads: 50 ohm || 2 pF to VDD on each side
+Vclk clks 0 PULSE({vdd*ckop} {vdd} 5n 50p 50p 4.95n 10n)
+Vpd pds 0 PWL(0 {vdd*(1-pdop)} {pdt-25p} {vdd*(1-pdop)} {pdt+25p} 0)
+Vlo lo 0 0
+
+* pins of each macro
+xirefa irefa host vss host_iref
+xirefb irefb host vss host_iref
+xclka clks clka vss host_clock
+xclkb clks clkb vss host_clock
+xpda pds pda host vss host_logic
+xpdb pds pdb host vss host_logic
+xtena lo tena host vss host_logic
+xtenb lo tenb host vss host_logic
+xda host da host vss host_logic
+xdb lo db host vss host_logic
+xa vdd vss irefa clka pda tena da da da da da da da da 0 0 0 0 0 0 0 0 0 0 0 0 outap outan nagsteer_core
+xb vdd vss irefb clkb pdb tenb db db db db db db db db 0 0 0 0 0 0 0 0 0 0 0 0 outbp outbn nagsteer_core
+
+* output loads: 50 ohm || 2 pF to VDD on each side
+Rlap vdd outap 50
 Clap vdd outap 2p
 Rlan vdd outan 50
 Clan vdd outan 2p
@@ -31,6 +47,8 @@ Rlbp vdd outbp 50
 Clbp vdd outbp 2p
 Rlbn vdd outbn 50
 Clbn vdd outbn 2p
+
+* latch states of the held codes
 .ic v(xa.xl0.qi)={vdd} v(xa.xl0.qbi)=0 v(xb.xl0.qi)=0 v(xb.xl0.qbi)={vdd}
 .ic v(xa.xl1.qi)={vdd} v(xa.xl1.qbi)=0 v(xb.xl1.qi)=0 v(xb.xl1.qbi)={vdd}
 .ic v(xa.xl2.qi)={vdd} v(xa.xl2.qbi)=0 v(xb.xl2.qi)=0 v(xb.xl2.qbi)={vdd}
@@ -39,26 +57,30 @@ Clbn vdd outbn 2p
 .ic v(xa.xl5.qi)={vdd} v(xa.xl5.qbi)=0 v(xb.xl5.qi)=0 v(xb.xl5.qbi)={vdd}
 .ic v(xa.xl6.qi)={vdd} v(xa.xl6.qbi)=0 v(xb.xl6.qi)=0 v(xb.xl6.qbi)={vdd}
 .ic v(xa.xl7.qi)={vdd} v(xa.xl7.qbi)=0 v(xb.xl7.qi)=0 v(xb.xl7.qbi)={vdd}
+
 .control
 set wr_singlescale
-save v(pd) v(outap) v(outan) v(outbp) v(outbn)
-* the awake operating point, CLK held high and PD low
+save v(pda) v(outap) v(outan) v(outbp) v(outbn)
+
+* awake operating point, CLK held high and PD low
 alterparam ckop = 1
 alterparam pdop = 1
 reset
 op
 wrdata wake_final.txt v(outan) v(outap) v(outbn) v(outbp)
+
 * CLK running, from the power-down operating point; PD falls in the CLK low phase
 alterparam ckop = 0
 alterparam pdop = 0
 alterparam pdt = 32.5n
 reset
 tran 20p 160n 0 200p
-wrdata wake_low.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
-* PD falls just after a rising CLK edge
+wrdata wake_low.txt v(pda) v(outan) v(outap) v(outbn) v(outbp)
+
+* PD falls just after a rising edge
 alterparam pdt = 45.1n
 reset
 tran 20p 170n 0 200p
-wrdata wake_edge.txt v(pd) v(outan) v(outap) v(outbn) v(outbp)
+wrdata wake_edge.txt v(pda) v(outan) v(outap) v(outbn) v(outbp)
 .endc
 .end

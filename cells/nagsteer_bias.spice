@@ -51,7 +51,7 @@ XMTP VBN PDB IREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * cascode off, IREF pulled up to its source's compliance, no current into PG). A source follower
 * from IREF lifts VBC out of it. Awake VBC sits 0.32-0.43 V above IREF (ss_cold .. ss_hot; op of
 * the linearity deck), so Vgs < -0.3 V and it is off.
-XMSU VDD IREF VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum width, L=1: strong enough to lift VBC (Vgs ~ VDD when dead), off by 0.3 V when awake
+XMSU VDD IREF VBC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ W=0.5: at the 0.42 bin edge Newton stalled in subthreshold (every DC point fell back to gmin); off by 0.3 V when awake
 * ---- logic: PDB = not PD, PDI = PD buffered
 XMI1N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives ~30 nfet switch gates (~0.6 pF)
 XMI1P PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drives ~30 nfet switch gates

@@ -1,6 +1,4 @@
-* nagsteer_core: the analog core, wiring only (not a listed cell; every bench includes it).
-* CLK -> clkgen -> CK -> eight latches -> Q/QB -> switch core <- tails C0..C11 of the unit array,
-* biased by nagsteer_bias from IREF. T[11:0] come from the bench until the sequencer exists.
+* Nagsteer analog core
 .include nagsteer_bias.spice
 .include nagsteer_array.spice
 .include nagsteer_latch.spice

@@ -1,1 +1,1 @@
-"""Nagsteer measurement code: glitch energy, settling, DNL/INL, weight walk and SFDR."""
+"""Nagsteer measurement code"""

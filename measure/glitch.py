@@ -1,11 +1,4 @@
-"""Major-carry glitch energy, as the architecture's section 4 defines it.
-
-Codes 0 -> 255 -> 127 -> 128 -> 127, each held two clock periods. t_lat is the 50 % crossing of the
-0 -> 255 step after its clock edge. For each 127/128 edge at t_c the settled step is
-    s(t) = mean of vd over the period before t_c,                       t <  t_c + t_lat
-    s(t) = mean of vd over the second period after t_c, [t_c+T, t_c+2T], t >= t_c + t_lat
-and A = integral of (vd - s) over [t_c, t_c + 10 ns]. glitch_pvs = max(|A_up|, |A_down|).
-"""
+"""Major-carry glitch energy"""
 import sys
 
 import numpy as np
@@ -43,7 +36,14 @@ def worst(areas):
 
 
 def measure(t, vd, edges, codes, period):
-    """glitch figures from the waves, edges and codes of the glitch bench."""
+    """glitch figures from the waves, edges and codes of the glitch bench.
+
+    Codes 0 -> 255 -> 127 -> 128 -> 127, each held two clock periods. t_lat is the 50 % crossing
+    of the 0 -> 255 step after its clock edge. For each 127/128 edge at t_c the settled step is
+        s(t) = mean of vd over the period before t_c,                       t <  t_c + t_lat
+        s(t) = mean of vd over the second period after t_c, [t_c+T, t_c+2T], t >= t_c + t_lat
+    and A = integral of (vd - s) over [t_c, t_c + 10 ns]. glitch_pvs = max(|A_up|, |A_down|).
+    """
     k255 = [i for i in range(1, len(codes)) if codes[i - 1] == 0 and codes[i] == 255]
     ups = [i for i in range(1, len(codes)) if codes[i - 1] == 127 and codes[i] == 128]
     downs = [i for i in range(1, len(codes)) if codes[i - 1] == 128 and codes[i] == 127]

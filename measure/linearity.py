@@ -1,15 +1,4 @@
-"""DC linearity and the weight walk, as the architecture's section 4 defines them.
-
-vd(k), k = 0..255, the differential output at DC with the latches transparent.
-    LSB     = (vd(255) - vd(0)) / 255
-    DNL(k)  = (vd(k) - vd(k-1)) / LSB - 1,        k = 1..255
-    INL(k)  = (vd(k) - vd(0)) / LSB - k,          endpoint line
-Weight walk: w_i = vd(cell i alone) - vd(all-off), i = 0..11; the reconstruction
-    vd'(k)  = vd(all-off) + sum of w_i over the cells of code k
-gives DNL'(k) by the same formula, and walk_error_lsb = max_k |DNL'(k) - DNL(k)|.
-The bench sweeps the codes in Gray order: sweep step s holds code s ^ (s >> 1).
-Cells: C0..C4 are bits 0..4, C5 bit 5, C6-C7 bit 6, C8-C11 bit 7.
-"""
+"""DC linearity and the weight walk"""
 import sys
 
 import numpy as np
@@ -55,7 +44,13 @@ def gray_to_code_order(swept):
 
 
 def measure(vd, walk):
-    """vd: 256 code levels; walk: 14 levels, all-off, cells 0..11 alone, all-on."""
+    """vd: 256 code levels; walk: 14 levels, all-off, cells 0..11 alone, all-on.
+
+    LSB = (vd(255) - vd(0)) / 255; DNL(k) = (vd(k) - vd(k-1)) / LSB - 1; INL(k) = (vd(k) - vd(0))
+    / LSB - k (endpoint line). Walk: w_i = vd(cell i alone) - vd(all-off); vd'(k) = vd(all-off)
+    + sum of w_i over the cells of code k gives DNL'(k), and walk_error_lsb = max |DNL' - DNL|.
+    Cells: C0..C4 are bits 0..4, C5 bit 5, C6-C7 bit 6, C8-C11 bit 7.
+    """
     if len(vd) != 256 or len(walk) != 14:
         raise ValueError(f"expected 256 codes and 14 walk states, got {len(vd)} and {len(walk)}")
     dnl, inl, lsb = dnl_inl(vd)

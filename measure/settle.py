@@ -1,9 +1,4 @@
-"""Full-scale settling, as the architecture's section 4 defines it.
-
-0 -> 255 -> 0, each held three periods; final = mean of vd over the last period of the hold;
-t_settle = last time |vd - final| > 0.5 LSB, from the clock edge; the larger direction.
-LSB = (vd(255) - vd(0)) / 255 from the two finals of the same run.
-"""
+"""Full-scale settling"""
 import os
 import sys
 
@@ -27,6 +22,12 @@ def settle_time(t, vd, t_edge, t_end, final, band):
 
 
 def measure(t, vd, edges, codes, period, hold=3):
+    """Settling figures of the 0 -> 255 -> 0 steps, each held `hold` periods.
+
+    final = mean of vd over the last period of the hold; t_settle = last time |vd - final| >
+    0.5 LSB, from the clock edge; the larger direction. LSB = (vd(255) - vd(0)) / 255 from the
+    two finals of the same run.
+    """
     ups = [i for i in range(1, len(codes)) if codes[i - 1] == 0 and codes[i] == 255]
     downs = [i for i in range(1, len(codes)) if codes[i - 1] == 255 and codes[i] == 0]
     if not (ups and downs):

@@ -1,21 +1,15 @@
-"""SFDR of a DAC output made of current steps, from the exact step times.
-
-The model's output is a sum of steps: cell i moves by a_j at time t_j (its own delay after each
-clock edge, rising and falling apart). Point samples taken 32 times a clock cannot see a skew
-that falls between two samples, and turn a 4 ps skew that straddles one into a whole sample
-period (a review case of the plan). So the spectrum here is taken from the exact edge times:
-for a record of length T that repeats (coherent), a step train v(t) = sum_j a_j u(t - t_j) has
-the Fourier coefficients
-    X_m = sum_j a_j exp(-i w_m t_j) / (i w_m T),   w_m = 2 pi m / T,  m != 0,
-optionally shaped by the output pole H(w) = 1 / (1 + i w tau). The same spectrum, sampled as an
-exact average over each 1/32 of a clock, is given by interval_means() for comparison.
-SFDR = fundamental over the largest other bin from DC (excluded) to f_max.
-"""
+"""SFDR of a DAC output from the exact step times"""
 import numpy as np
 
 
 def step_spectrum(times, amplitudes, record, m_max, tau=0.0):
-    """|X_m| for m = 0..m_max of the repeated step train (m = 0 set to 0)."""
+    """|X_m| for m = 0..m_max of the repeated step train (m = 0 set to 0).
+
+    A coherent record of length T holding v(t) = sum_j a_j u(t - t_j) has the coefficients
+        X_m = sum_j a_j exp(-i w_m t_j) / (i w_m T),   w_m = 2 pi m / T,  m != 0,
+    optionally shaped by the output pole H(w) = 1 / (1 + i w tau). Point samples 32 a clock
+    would miss a skew that falls between two samples, so the edge times are used exactly.
+    """
     times = np.asarray(times, float) % record
     amplitudes = np.asarray(amplitudes, float)
     m = np.arange(1, m_max + 1)

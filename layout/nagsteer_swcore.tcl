@@ -1,0 +1,644 @@
+# Nagsteer switch core layout
+
+# Set the grid (um)
+# Rows alternate in orientation so that neighbours share rails and wells: even rows have VSS at
+# the bottom, odd rows are flipped. A pair is one bit's column: Q tiles on the left, QB tiles
+# mirrored on the right, the tails between their switches.
+set row 5.1
+set rows 36
+set pairWidth 18.0
+set pairs 8
+set nmosTop 1.35
+set gateY 1.685
+set pmosBottom 2.02
+set wellBottom 1.69
+set gate1 0.9
+set gate2 2.16
+set gate3 3.42
+set gate4 4.68
+set gate5 5.98
+set switchX 7.25
+set bottomEdge -7.0
+set topEdge [expr {$rows * $row + 3.0}]
+set leftEdge -2.7
+set rightEdge [expr {$pairs * $pairWidth + 2.7}]
+
+# Set the strap slots (tile x, metal2)
+array set slot {ap 0.48 teb 0.9 a 1.32 an 1.74 in 2.16 aStub 2.58 tsel 3.42 pds 4.68 gp 5.10 g 5.52 aPad 5.98}
+set bottomVia 1.03
+set topVia 4.52
+set switchBottom 0.5
+set tailBarY 1.9
+set ioutX 7.03
+set ioutVias {0.95 2.85}
+set selectTrackY 3.6
+
+# Define paint helpers
+proc um {v} { return [format "%.3fum" $v] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc via1 {x y {lower v} {upper v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach {layer dir} [list metal1 $lower metal2 $upper] {
+        if {$dir eq "v"} {
+            rect $layer [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        } else {
+            rect $layer [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        }
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc via4 {x y {cuts 1}} {
+    set half [expr {0.59 + 0.8 * ($cuts - 1)}]
+    rect via4 [expr {$x - $half}] [expr {$y - 0.59}] [expr {$x + $half}] [expr {$y + 0.59}]
+    rect metal5 [expr {$x - $half - 0.12}] [expr {$y - 0.71}] [expr {$x + $half + 0.12}] [expr {$y + 0.71}]
+}
+
+# Stack vias up to metal3 or metal4
+# A metal3 pad that carries no wire is widened to the metal3 minimum area, along pad (h or v).
+proc stack {x y top {lower h} {pad h}} {
+    via1 $x $y $lower v
+    if {$top >= 3} { via2 $x $y }
+    if {$top >= 4} {
+        via3 $x $y
+        if {$pad eq "h"} {
+            rect metal3 [expr {$x - 0.33}] [expr {$y - 0.185}] [expr {$x + 0.33}] [expr {$y + 0.185}]
+        } else {
+            rect metal3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}]
+        }
+    }
+}
+
+proc gatecontact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+proc place {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+
+# Make the devices from the kit's generators
+# Keys name the width in hundredths of a um; a trailing L marks L = 0.6. Each entry holds the
+# generated cell and the shift of its origin above the diffusion centre (a top gate pad moves it).
+proc fet {type w l topc} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w $w l $l nf 1 guard 0 topc $topc botc 0]
+}
+
+# Make one cell for each finger size; they serve: n042 MNN2 and the test-select nfets, n064 MAN1 to MAN3, n074L MNN1, n085L and
+# p252 the dummy's NOR load, n280 the switch, p084 MAP1 to MAP3 and the test-select pfets,
+# p220 MNP1 and MNP2, n100 and p200 the TEST_EN inverter.
+foreach {key type w l topc} {
+    n042 nfet 0.42 0.15 0
+    n064 nfet 0.64 0.15 0
+    n074L nfet 0.74 0.6 0
+    n085L nfet 0.85 0.6 0
+    n280 nfet 2.8 0.15 1
+    n100 nfet 1.0 0.15 1
+    p084 pfet 0.84 0.15 0
+    p220 pfet 2.2 0.15 0
+    p252 pfet 2.52 0.15 0
+    p200 pfet 2.0 0.15 1
+} {
+    set device($key) [list [fet $type $w $l $topc] [expr {0.155 * $topc}]]
+}
+
+proc nmos {key x width} {
+    global device nmosTop
+    lassign $device($key) cell shift
+    place $cell $x [expr {$nmosTop - $width / 2.0 + $shift}]
+}
+
+proc pmos {key x width} {
+    global device pmosBottom
+    lassign $device($key) cell shift
+    place $cell $x [expr {$pmosBottom + $width / 2.0 + $shift}]
+}
+
+# Join a column's gates through one contact in the gap between the rows
+proc gates {x nmosLength pmosLength} {
+    global nmosTop gateY pmosBottom
+    if {$nmosLength > 0} {
+        rect poly [expr {$x - $nmosLength / 2.0}] $nmosTop [expr {$x + $nmosLength / 2.0}] $gateY
+    }
+    if {$pmosLength > 0} {
+        rect poly [expr {$x - $pmosLength / 2.0}] $gateY [expr {$x + $pmosLength / 2.0}] $pmosBottom
+    }
+    gatecontact $x $gateY
+}
+
+# Draw the input stage shared by slice and dummy
+# Both tiles put the same devices and wires around the IN contact, so a Q bus sees the same
+# load from a real slice as from a dummy.
+proc inputStage {} {
+    global gate1 gate2 gate3 gate5 nmosTop pmosBottom row gateY slot bottomVia topVia
+    nmos n064 $gate1 0.64
+    nmos n064 $gate2 0.64
+    pmos p084 $gate2 0.84
+    pmos p084 $gate3 0.84
+    gates $gate2 0.15 0.15
+
+    # Join an, A and ap
+    rect metal1 1.005 [expr {$nmosTop - 0.64}] 2.055 $nmosTop
+    rect metal1 1.005 $pmosBottom 2.055 [expr {$pmosBottom + 0.84}]
+    rect metal1 2.265 $pmosBottom 3.315 4.66
+    rect metal1 0.30 4.38 3.315 4.66
+    rect metal1 0.565 0 0.795 $nmosTop
+
+    # Reach the straps
+    via1 $slot(ap) $topVia h v
+    via1 $slot(teb) $gateY h v
+    via1 $slot(a) 2.44 h v
+    via1 $slot(an) $bottomVia h v
+    stack $slot(in) $gateY 4
+    stack $slot(aStub) $bottomVia 3
+    stack $slot(aPad) $bottomVia 3
+    rect metal1 5.85 [expr {$bottomVia - 0.18}] 6.11 $gateY
+    rect metal3 [expr {$slot(a) - 0.19}] [expr {$bottomVia - 0.165}] [expr {$slot(aPad) + 0.19}] [expr {$bottomVia + 0.165}]
+    via2 $slot(a) $bottomVia
+}
+
+# Draw the slice tile: one driver rail and its switch
+load nagsteer_swcore_slice
+inputStage
+nmos n064 $gate3 0.64
+nmos n042 $gate4 0.42
+nmos n074L $gate5 0.74
+pmos p084 $gate1 0.84
+pmos p220 $gate4 2.2
+pmos p220 $gate5 2.2
+lassign $device(n280) cell shift
+place $cell $switchX [expr {$switchBottom + 1.4 + $shift}]
+gates $gate1 0.15 0.15
+gates $gate3 0.15 0.15
+gates $gate4 0.15 0.15
+gates $gate5 0.6 0.15
+
+# Wire the slice's plates and rails
+rect metal1 0.565 $pmosBottom 0.795 4.66
+rect metal1 2.265 [expr {$nmosTop - 0.64}] 3.315 $nmosTop
+rect metal1 3.525 0 4.575 $nmosTop
+rect metal1 3.525 $pmosBottom 4.575 $row
+rect metal1 4.785 [expr {$nmosTop - 0.42}] 5.65 $nmosTop
+rect metal1 4.785 $pmosBottom 5.875 [expr {$pmosBottom + 2.2}]
+rect metal1 6.085 $pmosBottom 6.315 4.66
+rect metal1 5.34 4.38 6.315 4.66
+rect metal1 6.31 0 6.54 $nmosTop
+rect metal1 6.085 3.46 7.395 3.69
+
+# Reach the slice's own straps, the outputs and the tail
+via1 $slot(tsel) $gateY h v
+via1 $slot(pds) $gateY h v
+via1 $slot(gp) 3.1 h v
+via1 $slot(g) $bottomVia v v
+via1 $slot(g) $topVia h v
+foreach y $ioutVias { stack $ioutX $y 4 h v }
+via1 7.47 $tailBarY v v
+
+# Draw the dummy tile: the input stage with the NOR gates as its load
+load nagsteer_swcore_dummy
+inputStage
+pmos p252 $gate5 2.52
+nmos n085L $gate5 0.85
+gates $gate1 0.15 0
+gates $gate3 0 0.15
+gates $gate5 0.6 0.15
+
+# Wire the dummy's plates and rails; its test-select pfet is held on from VSS
+rect metal1 2.265 [expr {$nmosTop - 0.64}] 2.71 $nmosTop
+rect metal1 3.525 $pmosBottom 3.755 $row
+rect metal1 3.275 0 3.565 $gateY
+rect metal1 5.645 $pmosBottom 5.875 $row
+rect metal1 6.085 $pmosBottom 6.315 $row
+rect metal1 5.42 0 5.65 $nmosTop
+rect metal1 6.31 0 6.54 $nmosTop
+
+# Draw the test-select tile, centred on the pair
+load nagsteer_swcore_testselect
+set select {6.41 7.81 9.07 10.33 11.59}
+foreach x $select {
+    nmos n042 $x 0.42
+    pmos p084 $x 0.84
+    gates $x 0.15 0.15
+}
+
+# Wire TB, the plates and the rails
+rect metal1 6.075 $pmosBottom 6.305 $row
+rect metal1 6.075 0 6.305 $nmosTop
+rect metal1 6.515 $pmosBottom 7.11 [expr {$pmosBottom + 0.84}]
+rect metal1 6.515 [expr {$nmosTop - 0.42}] 7.11 $nmosTop
+rect metal1 6.8 $nmosTop 7.11 $pmosBottom
+rect metal1 6.8 [expr {$gateY - 0.115}] 7.955 [expr {$gateY + 0.115}]
+rect metal1 7.475 $pmosBottom 7.705 [expr {$pmosBottom + 0.84}]
+rect metal1 7.46 2.26 7.72 2.62
+rect metal1 7.475 0 7.705 $nmosTop
+rect metal1 7.915 $pmosBottom 8.965 [expr {$pmosBottom + 0.84}]
+rect metal1 7.915 [expr {$nmosTop - 0.42}] 8.965 $nmosTop
+rect metal1 9.175 $pmosBottom 10.225 $row
+rect metal1 9.175 0 10.225 $nmosTop
+rect metal1 10.435 $pmosBottom 11.485 [expr {$pmosBottom + 0.84}]
+rect metal1 10.435 [expr {$nmosTop - 0.42}] 11.485 $nmosTop
+rect metal1 11.695 $pmosBottom 12.2 [expr {$pmosBottom + 0.84}]
+rect metal1 11.695 0 11.925 $nmosTop
+rect metal1 9.07 [expr {$gateY - 0.115}] 10.33 [expr {$gateY + 0.115}]
+
+# Route T, TSELP and TSELN
+via1 6.41 $gateY h v
+via1 11.59 $gateY h v
+rect metal2 6.28 $gateY 6.54 [expr {$selectTrackY + 0.13}]
+rect metal2 11.46 $gateY 11.72 [expr {$selectTrackY + 0.13}]
+rect metal2 6.28 [expr {$selectTrackY - 0.13}] 11.72 [expr {$selectTrackY + 0.13}]
+via1 7.59 2.44 v v
+via1 8.44 $bottomVia v v
+rect metal2 7.46 [expr {$bottomVia - 0.13}] 7.72 2.62
+rect metal2 7.46 [expr {$bottomVia - 0.13}] 8.57 [expr {$bottomVia + 0.13}]
+via2 8.44 $bottomVia
+via1 12.07 2.44 v v
+via1 10.96 $bottomVia v v
+rect metal2 11.94 [expr {$bottomVia - 0.13}] 12.2 2.62
+rect metal2 10.83 [expr {$bottomVia - 0.13}] 12.2 [expr {$bottomVia + 0.13}]
+via2 10.96 $bottomVia
+stack 9.7 $gateY 3
+
+# Draw the TEST_EN inverter tile, devices turned so that the 1 um nfet fits the nmos row
+# A turned device has its strips across the row and its gate pad on the right.
+load nagsteer_swcore_testenable
+lassign $device(n100) cell shift
+place $cell [expr {8.0 + $shift}] [expr {$nmosTop - 0.365}] 90
+lassign $device(p200) cell shift
+place $cell [expr {7.5 + $shift}] [expr {$pmosBottom + 0.365}] 90
+
+# Wire VSS, TEB, VDD and TEST_EN
+rect metal1 7.5 0 7.8 0.88
+rect metal1 7.5 1.09 7.8 2.28
+rect metal1 6.5 2.49 6.8 $row
+rect metal1 8.645 0.84 8.905 3.2
+stack 7.65 $gateY 3
+stack 8.775 2.9 4 v v
+
+# Plan the rows
+# Pair b holds bit b. Each entry: kind, cell or group, first row, last row. Bits 2 to 4 start at
+# row 2: a group of one to four slices on the bottom row ran 1 to 3 ps late.
+set plan(0) {slice 0 27 27 dummy Q0 28 34 select 0 35 35}
+set plan(1) {slice 1 18 18 dummy Q1 19 33 select 1 34 34}
+set plan(2) {slice 2 2 2 dummy Q2 3 33 select 2 34 34 inverter - 35 35}
+set plan(3) {slice 3 2 3 dummy Q3 4 33 select 3 34 34}
+set plan(4) {slice 4 2 5 dummy Q4 6 33 select 4 34 34}
+set plan(5) {slice 5 0 7 dummy Q5 8 31 select 5 32 32}
+set plan(6) {slice 7 0 7 slice 6 8 15 dummy Q6 16 31 select 6 32 32 select 7 33 33}
+set plan(7) {slice 11 0 7 slice 10 8 15 slice 9 16 23 slice 8 24 31 select 8 32 32 select 9 33 33 select 10 34 34 select 11 35 35}
+
+# Set where each cell's tail and TSEL strap run above its own rows
+array set tailX {11 7.95 10 8.65 9 9.35 8 10.05 7 8.65 6 9.35}
+array set selectSlot {11 4.26 10 3.0 9 3.84 7 3.84}
+array set selectStubX {32 7.0 33 8.0 34 9.0 35 10.0}
+
+proc rowY {r y} {
+    global row
+    if {$r % 2 == 0} { return [expr {$r * $row + $y}] }
+    return [expr {($r + 1) * $row - $y}]
+}
+
+proc tile {cell p r side} {
+    global row pairWidth
+    set x [expr {$p * $pairWidth}]
+    if {$side eq "N"} {
+        set x [expr {$x + $pairWidth}]
+        set orient [expr {$r % 2 ? "180" : "h"}]
+    } else {
+        set orient [expr {$r % 2 ? "v" : "0"}]
+    }
+    set y [expr {$r % 2 ? ($r + 1) * $row : $r * $row}]
+    place $cell $x $y $orient
+}
+
+proc sideX {p side x} {
+    global pairWidth
+    if {$side eq "N"} { return [expr {($p + 1) * $pairWidth - $x}] }
+    return [expr {$p * $pairWidth + $x}]
+}
+
+proc strap {x y0 y1} { rect metal2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1 }
+
+# Place the tiles
+load nagsteer_swcore
+for {set p 0} {$p < $pairs} {incr p} {
+    set first $rows
+    set lastSwitch -1
+    foreach {kind name r0 r1} $plan($p) {
+        set first [expr {min($first, $r0)}]
+        for {set r $r0} {$r <= $r1} {incr r} {
+            set kindAt($p,$r) $kind
+            switch $kind {
+                slice {
+                    tile nagsteer_swcore_slice $p $r P
+                    tile nagsteer_swcore_slice $p $r N
+                    set lastSwitch [expr {max($lastSwitch, $r)}]
+                }
+                dummy {
+                    tile nagsteer_swcore_dummy $p $r P
+                    tile nagsteer_swcore_dummy $p $r N
+                }
+                select { tile nagsteer_swcore_testselect $p $r P }
+                inverter { tile nagsteer_swcore_testenable $p $r P }
+            }
+        }
+        set y0 [expr {$r0 * $row + 0.1}]
+        set y1 [expr {($r1 + 1) * $row - 0.1}]
+
+        # Join a group's slices on their inner nets
+        if {$kind eq "slice" || $kind eq "dummy"} {
+            foreach side {P N} {
+                foreach net {a an ap} { strap [sideX $p $side $slot($net)] $y0 $y1 }
+                if {$kind eq "slice"} {
+                    foreach net {gp g} { strap [sideX $p $side $slot($net)] $y0 $y1 }
+                }
+            }
+        }
+
+        # Tie each slice row's two switches to the cell's tail
+        if {$kind eq "slice"} {
+            set tail [expr {$p * $pairWidth + ([info exists tailX($name)] ? $tailX($name) : 9.0)}]
+            for {set r $r0} {$r <= $r1} {incr r} {
+                set y [rowY $r $tailBarY]
+                rect metal2 [expr {$p * $pairWidth + 7.34}] [expr {$y - 0.185}] [expr {$p * $pairWidth + 10.66}] [expr {$y + 0.185}]
+                via2 $tail $y
+            }
+            set tailAt($name) $tail
+            set selectRows($name) [list $r0 $r1]
+        }
+        if {$kind eq "select"} { set selectRow($name) [list $p $r0] }
+        if {$kind eq "inverter"} { set inverterAt [list $p $r0] }
+        if {$kind eq "select" || $kind eq "inverter"} {
+            set y [rowY $r0 $gateY]
+            rect metal3 [expr {$p * $pairWidth + 0.71}] [expr {$y - 0.15}] [expr {$p * $pairWidth + 17.29}] [expr {$y + 0.15}]
+            via2 [expr {$p * $pairWidth + 0.9}] $y
+            via2 [expr {$p * $pairWidth + 17.1}] $y
+        }
+    }
+    set firstRow($p) [expr {$p >= 2 ? 0 : $first}]
+    set lastSwitchRow($p) $lastSwitch
+}
+
+# Run every tail of a pair to the pair's last switch row
+# Equal tails give the cells of bit 6 and of bit 7 the same tail load, and IOUTP and IOUTN the
+# same coupling to them.
+for {set p 0} {$p < $pairs} {incr p} {
+    set tailTop [expr {[rowY $lastSwitchRow($p) $tailBarY] + 0.185}]
+    foreach {kind name r0 r1} $plan($p) {
+        if {$kind ne "slice"} continue
+        rect metal3 [expr {$tailAt($name) - 0.2}] $bottomEdge [expr {$tailAt($name) + 0.2}] $tailTop
+    }
+}
+
+# Run each cell's TSEL strap from its rows to its test-select row
+foreach index [array names selectRows] {
+    lassign $selectRows($index) r0 r1
+    lassign $selectRow($index) p testRow
+    set selectY [rowY $testRow $bottomVia]
+    foreach side {P N} {
+        set x [sideX $p $side $slot(tsel)]
+        if {[info exists selectSlot($index)]} {
+            set jogX [sideX $p $side $selectSlot($index)]
+            set jogY [expr {($r1 + 1) * $row - 0.3}]
+            strap $x [expr {$r0 * $row + 0.1}] [expr {$jogY + 0.13}]
+            rect metal2 [expr {min($x, $jogX) - 0.13}] [expr {$jogY - 0.13}] [expr {max($x, $jogX) + 0.13}] [expr {$jogY + 0.13}]
+            set x $jogX
+            strap $x [expr {$jogY - 0.13}] [expr {$selectY + 0.185}]
+        } else {
+            strap $x [expr {$r0 * $row + 0.1}] [expr {$selectY + 0.185}]
+        }
+        via2 $x $selectY
+        set outputX [sideX $p $side [expr {$side eq "P" ? 8.44 : 7.04}]]
+        rect metal3 [expr {min($x, $outputX) - 0.19}] [expr {$selectY - 0.165}] [expr {max($x, $outputX) + 0.19}] [expr {$selectY + 0.165}]
+    }
+
+    # Bring T in from the top edge, clear of the TEST_EN line in the inverter's pair
+    set stubSlot $selectStubX($testRow)
+    if {[lindex $inverterAt 0] == $p} { set stubSlot $selectStubX(32) }
+    set stubX [expr {$p * $pairWidth + $stubSlot}]
+    set stubY [rowY $testRow $selectTrackY]
+    via2 $stubX $stubY
+    via3 $stubX $stubY
+    rect metal3 [expr {$stubX - 0.33}] [expr {$stubY - 0.185}] [expr {$stubX + 0.33}] [expr {$stubY + 0.185}]
+    rect metal4 [expr {$stubX - 0.15}] $stubY [expr {$stubX + 0.15}] $topEdge
+    set portX($index) $stubX
+}
+
+# Fill the free select tracks beside each slice group with VSS lines
+# Each TSEL strap that passes a slice couples to its A bar, so without them the cells of bits 6
+# and 7 nearest the select rows run late. A group above another ties to the rail two rows up,
+# clear of the TSEL jogs at its foot; the others tie to the rail at their foot.
+set selectTracks {3.0 3.42 3.84 4.26}
+for {set p 2} {$p < $pairs} {incr p} {
+    set below {}
+    foreach {kind name r0 r1} $plan($p) {
+        if {$kind ne "slice"} continue
+        set used [list $slot(tsel)]
+        foreach j $below { lappend used $selectSlot($j) }
+        foreach track $selectTracks {
+            if {[lsearch -real $used $track] >= 0} continue
+            foreach side {P N} {
+                set x [sideX $p $side $track]
+                if {[llength $below] == 0} {
+                    strap $x [expr {$r0 * $row - 0.18}] [expr {($r1 + 1) * $row - 0.6}]
+                    via1 $x [expr {$r0 * $row}] v v
+                } else {
+                    strap $x [expr {$r0 * $row + 0.1}] [expr {($r1 + 1) * $row - 0.6}]
+                    via1 $x [expr {($r0 + 2) * $row}] v v
+                }
+            }
+        }
+        lappend below $name
+    }
+}
+
+# Bring TEST_EN in from the top edge
+lassign $inverterAt p r
+set x [expr {$p * $pairWidth + 8.775}]
+rect metal4 [expr {$x - 0.15}] [rowY $r 2.9] [expr {$x + 0.15}] $topEdge
+
+# Draw each pair's global straps, Q buses and output lines
+set shields {-1.2 0.44 1.2 0}
+set tebLineY [expr {$rows * $row + 0.8}]
+set pdsLineY [expr {$rows * $row + 1.9}]
+for {set p 0} {$p < $pairs} {incr p} {
+    set y0 [expr {$firstRow($p) * $row + 0.1}]
+    foreach side {P N} {
+        strap [sideX $p $side $slot(teb)] $y0 [expr {$tebLineY + 0.25}]
+        via2 [sideX $p $side $slot(teb)] $tebLineY
+        strap [sideX $p $side $slot(pds)] $y0 [expr {$pdsLineY + 0.25}]
+        via2 [sideX $p $side $slot(pds)] $pdsLineY
+        set x [sideX $p $side $slot(in)]
+        rect metal4 [expr {$x - 0.15}] [expr {$firstRow($p) * $row + 0.3}] [expr {$x + 0.15}] $topEdge
+
+        # Shield the bus on both sides, tied to VSS at its ends
+        # Without them each QB bus couples 4 fF to the next bit's Q bus, which at the major carry
+        # moves against it on bits 0 to 5 and with it on bit 6, and bit 7's buses couple 3 fF
+        # to the output lines.
+        # The outer shield meets VSS beside the TEB strap, through a short metal4 arm.
+        foreach {offset arm} $shields {
+            set x [sideX $p $side [expr {$slot(in) + $offset}]]
+            set tieX [sideX $p $side [expr {$slot(in) + $offset + $arm}]]
+            set shieldBottom [expr {$firstRow($p) * $row + 0.3}]
+            # Tie it below the rail, clear of the A straps' ends (at -0.3 it loaded row-0 groups)
+            if {$firstRow($p) == 0} {
+                set shieldBottom -1.15
+                rect metal1 [expr {$x - 0.13}] -1.18 [expr {$x + 0.13}] 0
+                stack $x -1.0 4 v v
+            }
+            rect metal4 [expr {$x - 0.15}] $shieldBottom [expr {$x + 0.15}] [expr {$topEdge - 0.6}]
+            set tieY [expr {$rows * $row}]
+            rect metal4 [expr {min($x, $tieX) - 0.15}] [expr {$tieY - 0.165}] [expr {max($x, $tieX) + 0.15}] [expr {$tieY + 0.165}]
+            stack $tieX $tieY 4 v h
+        }
+        set x [sideX $p $side $ioutX]
+        rect metal4 [expr {$x - 0.4}] -6.2 [expr {$x + 0.4}] [expr {($lastSwitchRow($p) + 1) * $row - 0.3}]
+        # Drop to the trunk through two cuts: bit 7's line carries 2.56 mA, one via4 is rated 2.49.
+        set y [expr {$side eq "P" ? -1.6 : -5.2}]
+        rect metal4 [expr {$x - 1.5}] [expr {$y - 0.8}] [expr {$x + 1.5}] [expr {$y + 0.8}]
+        via4 $x $y 2
+    }
+}
+
+# Draw the TEB and PDS lines along the top and the output trunks along the bottom
+rect metal3 $leftEdge [expr {$tebLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$tebLineY + 0.25}]
+rect metal3 $leftEdge [expr {$pdsLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$pdsLineY + 0.25}]
+rect metal5 5.4 -2.6 $rightEdge -0.6
+rect metal5 5.4 -6.2 $rightEdge -4.2
+
+# Draw the rails, taps and wells
+# Slice rows keep their well off the switches; every other row has one well across the pair.
+proc wells {p r} {
+    global kindAt pairWidth
+    set x [expr {$p * $pairWidth}]
+    if {[info exists kindAt($p,$r)] && $kindAt($p,$r) eq "slice"} {
+        return [list $x [expr {$x + 6.525}] [expr {$x + 11.475}] [expr {$x + $pairWidth}]]
+    }
+    return [list $x [expr {$x + $pairWidth}]]
+}
+
+proc overlap {a b} {
+    set out {}
+    foreach {a0 a1} $a {
+        foreach {b0 b1} $b {
+            set lo [expr {max($a0, $b0)}]
+            set hi [expr {min($a1, $b1)}]
+            if {$hi > $lo} { lappend out $lo $hi }
+        }
+    }
+    return $out
+}
+
+proc merge {spans} {
+    set out {}
+    foreach {a0 a1} [lsort -real -stride 2 $spans] {
+        if {[llength $out] && $a0 <= [lindex $out end]} {
+            lset out end [expr {max($a1, [lindex $out end])}]
+        } else {
+            lappend out $a0 $a1
+        }
+    }
+    return $out
+}
+
+# Paint each row's wells
+for {set r 0} {$r < $rows} {incr r} {
+    set spans {}
+    for {set p 0} {$p < $pairs} {incr p} { lappend spans {*}[wells $p $r] }
+    set wellSpans($r) [merge $spans]
+    foreach {x0 x1} $wellSpans($r) {
+        if {$r % 2 == 0} {
+            rect nwell $x0 [expr {$r * $row + $wellBottom}] $x1 [expr {($r + 1) * $row}]
+        } else {
+            rect nwell $x0 [expr {$r * $row}] $x1 [expr {($r + 1) * $row - $wellBottom}]
+        }
+    }
+}
+
+# Paint the rails with their taps, VSS on even boundaries, and tie them to the edge straps
+set coreRight [expr {$pairs * $pairWidth}]
+for {set k 0} {$k <= $rows} {incr k} {
+    set y [expr {$k * $row}]
+    if {$k % 2 == 0} {
+        rect metal1 $leftEdge [expr {$y - 0.2}] $rightEdge [expr {$y + 0.2}]
+        rect psubdiff 0 [expr {$y - 0.205}] $coreRight [expr {$y + 0.205}]
+        rect psubdiffcont 0.12 [expr {$y - 0.085}] [expr {$coreRight - 0.12}] [expr {$y + 0.085}]
+        rect locali 0.04 [expr {$y - 0.085}] [expr {$coreRight - 0.04}] [expr {$y + 0.085}]
+        rect mcon 0.12 [expr {$y - 0.085}] [expr {$coreRight - 0.12}] [expr {$y + 0.085}]
+        rect via1 -2.65 [expr {$y - 0.13}] -1.75 [expr {$y + 0.13}]
+        rect via1 [expr {$rightEdge - 0.95}] [expr {$y - 0.13}] [expr {$rightEdge - 0.05}] [expr {$y + 0.13}]
+    } else {
+        rect metal1 -1.4 [expr {$y - 0.2}] [expr {$rightEdge - 1.3}] [expr {$y + 0.2}]
+        foreach {x0 x1} [overlap $wellSpans([expr {$k - 1}]) $wellSpans($k)] {
+            rect nsubdiff [expr {$x0 + 0.18}] [expr {$y - 0.205}] [expr {$x1 - 0.18}] [expr {$y + 0.205}]
+            rect nsubdiffcont [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+            rect locali [expr {$x0 + 0.22}] [expr {$y - 0.085}] [expr {$x1 - 0.22}] [expr {$y + 0.085}]
+            rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+        }
+        rect via1 -1.35 [expr {$y - 0.13}] -0.45 [expr {$y + 0.13}]
+        rect via1 [expr {$rightEdge - 2.25}] [expr {$y - 0.13}] [expr {$rightEdge - 1.35}] [expr {$y + 0.13}]
+    }
+}
+set railTop [expr {$rows * $row + 0.2}]
+rect metal2 $leftEdge -0.2 -1.7 $railTop
+rect metal2 -1.4 -0.2 -0.4 $railTop
+rect metal2 [expr {$rightEdge - 1.0}] -0.2 $rightEdge $railTop
+rect metal2 [expr {$rightEdge - 2.3}] -0.2 [expr {$rightEdge - 1.3}] $railTop
+
+# Label the ports in the schematic's order
+proc pin {name layer x0 y0 x1 y1} {
+    global portIndex
+    incr portIndex
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $portIndex
+}
+set portIndex 0
+pin VDD metal2 -1.4 0 -0.4 1.0
+pin VSS metal2 $leftEdge 0 -1.7 1.0
+pin PDS metal3 $leftEdge [expr {$pdsLineY - 0.25}] [expr {$leftEdge + 1.0}] [expr {$pdsLineY + 0.25}]
+set x [expr {2 * $pairWidth + 8.775}]
+pin TEST_EN metal4 [expr {$x - 0.15}] [expr {$topEdge - 0.5}] [expr {$x + 0.15}] $topEdge
+for {set b 0} {$b < $pairs} {incr b} {
+    foreach {name side} [list Q$b P QB$b N] {
+        set x [sideX $b $side $slot(in)]
+        pin $name metal4 [expr {$x - 0.2}] [expr {$topEdge - 0.5}] [expr {$x + 0.2}] $topEdge
+    }
+}
+for {set k 0} {$k < 12} {incr k} {
+    set x $portX($k)
+    pin T$k metal4 [expr {$x - 0.15}] [expr {$topEdge - 0.5}] [expr {$x + 0.15}] $topEdge
+}
+for {set k 0} {$k < 12} {incr k} {
+    set x $tailAt($k)
+    pin C$k metal3 [expr {$x - 0.2}] $bottomEdge [expr {$x + 0.2}] [expr {$bottomEdge + 0.5}]
+}
+pin IOUTP metal5 [expr {$rightEdge - 1.0}] -2.6 $rightEdge -0.6
+pin IOUTN metal5 [expr {$rightEdge - 1.0}] -6.2 $rightEdge -4.2
+
+# Save every cell
+cellname delete (UNNAMED)
+select top cell
+writeall force
+quit -noprompt

@@ -81,6 +81,65 @@ netlists of the commit that carries the note.
   and INL agree with the default gmin within 1.4e-6 LSB, and the four runs took 1348 s against
   1786 s.
 
+## nagsteer_swcore, hand-written schematic
+- **Inverter-only compensation dummies made the carry glitch twice as large** (glitch 1.0 pV.s
+  against 0.45 on the schematic, tt). A dummy built as the slice's input inverter alone, with its
+  sources on the rails, loads its Q port about 4 ps more heavily while switching than a real
+  slice, whose AOI stack sits between the input devices and the rails. Fix: the dummy repeats
+  the slice's input stage (the AOI's data stack, with the select pfet held on from VSS and the
+  enable nfet gated by TEB) and carries the NOR gate's input as its load (pfet W = 2.52, nfet
+  W = 0.85 L = 0.6, 1.15 times the NOR input to cover its wiring). Delays through that dummy
+  agree with a full slice within 0.2 ps at four corners (a bench of one port loaded by full
+  replicas against the same port loaded by dummies).
+- **Wider slices moved the carry glitch up**: slices of 8 and 16 units, to cut the device count,
+  gave 1.19 and 1.72 pV.s (glitch, tt) against 0.45 with 4-unit slices, as the small cells (bits
+  2 to 4) then need fractional slices. The 4-unit slice stays; the count is cut in the extraction
+  instead (below).
+- **Power-down current of the dummies**: the first dummy form (a whole slice with its switch
+  cut) leaked 18 uA of the core's 26 uA at ff_hot (review C6). The input-stage dummy above has
+  no switch and no NOR stack: the powerdown bench at ff_hot fell from 52.6 to 40.2 uA on the
+  schematic core.
+
+## nagsteer_swcore, layout
+Failures met while bringing the layout script to zero DRC errors in KLayout and Magic and an LVS
+match, each with the change that cleared it:
+
+| failure | fix |
+|---|---|
+| the script's port procedure clashed with a Magic command of the same name | renamed to `pin` |
+| device cells written as "(UNNAMED)" | each tile is loaded by name before it is drawn |
+| met1.1 at the switch, met1.2 at via landings | switch aligned to the tile; via1 pads drawn to the rule |
+| met3.6 and met4.4a (minimum area) at pads with no wire | pads widened to the minimum area |
+| m2.2 notches at strap jogs | jogs drawn as one rectangle |
+| each QB bus coupled 4.1 fF to the next bit's Q bus, which moves against it at the major carry | grounded metal4 shields beside every bus |
+| shields at +-0.8 um raised every bus load | shields at +-1.2 um |
+| m3.2 at the shields' ties to VSS | ties moved beside the TEB strap |
+| LVS: TEB shorted to VSS through a reused loop variable | each loop names its own coordinate |
+| tails of bits 6 and 7 of unequal length on IOUT | every tail of a pair runs to the pair's last switch row |
+| bit 7's output drop carries 2.56 mA, one via4 is rated 2.49 mA | two cuts |
+
+- **Cell spread of 5.9 ps on the first extraction** (swspread, tt; 1.95 to 5.9 ps over the four
+  corners against 0.18 to 1.11 on the schematic, and the 3 ps of the row). The slice wiring was
+  the same per slice within 1 % except on the A node between the AOI and the NOR gate. Two
+  causes: every TSEL strap that passes another cell's rows crosses that cell's A bar (bit 7's
+  cell 8 was crossed by three, cell 9 by two, cell 10 by one, +0.25, +0.21 and +0.05 fF a
+  slice), and a group that starts on the bottom row carries about 0.25 fF more on A from the
+  edge (6 % of a one-slice cell's A node). Setting those capacitances equal in a copy of the
+  extracted netlist gave 1.73 ps. Fix: VSS lines on the free select tracks of every slice row,
+  the shields' bottom ties moved from 0.3 to 1.0 um below the rail, and bits 2 to 4 start at
+  row 2 (their buses still start at row 0). Result: 2.63, 1.38, 2.21 and 2.12 ps at tt, ss_cold,
+  ss_hot and ff_hot (signoff sim of swspread on the merged extraction).
+
+## Extraction in the whole-DAC benches
+- **3364 transistors in the extracted core** (signoff extract, 17 s). Every finger of the 302
+  compensation dummies and the twelve cells' slices is its own device. On the schematic, the
+  core written out finger by finger made the glitch run take 150 s against 65 s with parallel
+  slices as one device with m (tt, one core). Fix: layout/merge_fingers.py merges fingers with
+  the same model, size and four nets into one device with m, summing the junction areas, and
+  keeps every capacitor: 470 transistors and 2671 capacitors. nagsteer.toml names that netlist
+  as the core's extraction. Checked: swspread at tt gives 5.928 ps on it against 5.945 ps on
+  signoff's unmerged extraction (the first layout), and glitch at tt runs in 102 s on one core.
+
 ## Convergence
 - **"Timestep too small" at a falling CLK edge**: skew at ss_cold stopped at 130 ns (trouble
   reported at vd7#branch); the first glitch run at tt (old netlist) stopped the same way at 40 ns
