@@ -1,11 +1,4 @@
 nagsteer_swcore cin: dynamic input capacitance at every latch-output port (DCC check)
-* Cin = -Im(I)/(2 pi f v) by .ac at f = 100 MHz, v = 1 V, at three DC operating points of the
-* port: low (0), mid (vdd/2) and high (vdd); the complementary port sits at vdd - level, all
-* other bits at Q=0/QB=vdd. Tails Ck fed by the unit array and its bias, as in service,
-* IOUTP/IOUTN through 50 ohm to VDD, PD and TEST_EN low, T=0.
-* Prints cin_<port>_<lo|mid|hi>_ff, cin_<port>_ff (mean of the three) and
-* ratio_<port> = cin_<port>_ff / cin_q7_ff (want 0.25 for q0/qb0, 0.5 for q1/qb1, 1 otherwise;
-* qb ports are referred to cin_qb7_ff).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/nagsteer_swcore.spice
 .include ../cells/nagsteer_bias.spice

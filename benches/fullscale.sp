@@ -1,7 +1,4 @@
 nagsteer fullscale: full-scale current against 255 x the delivered IREF
-* DC operating points of the core at codes 0 and 255, CLK held high (latches transparent), PD low.
-* IREF comes from host_iref on a host supply of its own, through a 0 V meter at the pin.
-* fs_error_pct = ((vd(255) - vd(0)) / (2 x 50 ohm)) / (255 x i(Vmeter)) - 1, in percent.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/nagsteer_core.spice
 .include host.spice

@@ -1,10 +1,4 @@
 nagsteer margin: vds - vdsat of the unit source, its cascode and the on switch
-* DC operating points of the core at codes 0 and 255, CLK held high, PD low; pins driven as in the
-* fullscale bench. The array stays schematic, so one unit of each cell is read by name. The switch
-* core may be its extracted layout, where devices are renumbered: each cell's switches are read
-* from probes, one switch slice (W = 2.8, L = 0.15) per rail whose gate, drain and source copy the
-* real switch's nets through E sources. The on rail is P at code 255 and N at code 0.
-* margin_min_mv = the smallest margin of any of them, at either code.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/nagsteer_core.spice
 .include host.spice

@@ -1,12 +1,4 @@
 nagsteer startup: the bias comes up from a cold supply ramp
-* VDD and the host supply ramp from 0 to vdd in 100 ns with every node at 0 V (uic). IREF comes
-* from host_iref on the ramping host supply, so the pin never rises above it, through a 0 V meter.
-* The bias drives the whole unit array; all twelve tails sit at VDD through Vtail, as if their
-* switches were on, so i(Vtail) is the array current. The figure is functional, not relative to
-* the circuit's own end state (a dead bias would be its own end state): ratio = array current
-* over 255 x the reference current the pin receives. ratio_end is ratio at 2 us: above 0.5 the
-* bias runs (a dead bias gives ~1e-6); below it no t_up_ns is printed and the row has no value.
-* t_up_ns is the last time ratio crosses 0.9 x ratio_end, from the start of the ramp.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/nagsteer_bias.spice
 .include ../cells/nagsteer_array.spice
@@ -31,6 +23,9 @@ xarray vss vbn vbc tails tails tails tails tails tails tails tails tails tails t
 
 .control
 tran 1n 2u uic
+
+* Judge the array current against 255 x the reference the pin receives, never against the
+* circuit's own end state: a dead bias is its own end state and gives a ratio near 1e-6.
 let ratio = i(vtail) / (255 * max(i(vmeter), 1e-9))
 meas tran ratio_end find ratio at=2u
 meas tran iref_end find i(vmeter) at=2u

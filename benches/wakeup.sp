@@ -1,11 +1,4 @@
 nagsteer wakeup: PD falling to the output within 0.5 LSB of final
-* Two macros in one deck, xa at code 255 and xb at code 0 (D held), CLK running with 50 ps edges,
-* rising edges at 5 ns + 10 ns * j. The pins are driven from a host supply of their own: CLK
-* through host_clock, PD, TEST_EN and D through host_logic, IREF from host_iref. Each run starts
-* from the power-down operating point (PD high, the latch states set by .ic to the held code, so
-* none is left metastable). Final: the awake operating point with CLK held high (latches
-* transparent) and PD low. Run 1: PD falls at 32.5 ns, in the CLK low phase; run 2: at 45.1 ns,
-* just after a rising edge. PD is written at the pins. Post: measure/wakeup.py.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/nagsteer_core.spice
 .include host.spice

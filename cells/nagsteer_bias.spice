@@ -1,15 +1,8 @@
-* nagsteer_bias: wide-swing cascode bias for the 255-unit NMOS current array.
-* IREF (20 uA sunk into the pin) sets a cascoded master diode (unit density: CS W=5 L=3,
-* cascode W=4 L=1). Master-referenced nfet legs feed a PMOS mirror (PG); its outputs feed
-* 24 same-density cascoded diode legs on VBN and 12 VBC sections (awake boost, >= 2.5 mS
-* on VBN) plus a 0.5x VBC keep-alive section. Boost is cut by source switches (nfet at VSS,
-* pfet at VDD, where switches are strong at ss 1.62 V); every always-on leg carries a matched
-* always-on switch of the same density so mirror ratios hold. In PD a transmission gate
-* ties VBN to the master (IREF). PDS = PD OR (PD delayed ~5 ns), full swing.
-* Identical legs are one instance with m=N (same density; the layout draws N legs).
-* Unit density: 20 uA per (CS W=5 L=3 + cascode W=4 L=1 + nfet switch W=20 L=0.15),
-* per (pfet W=10 L=0.5 + pfet switch W=10 L=0.15), per VBC section (W=4 L=1 over W=1 L=2).
+* Nagsteer bias
 .subckt nagsteer_bias VDD VSS IREF PD VBN VBC PDS
+* Every leg runs at the unit density of the array: 20 uA per CS W=5 L=3 with a cascode W=4 L=1,
+* per nfet switch W=20 L=0.15, per pfet W=10 L=0.5 with a switch W=10 L=0.15. Identical legs are
+* one device with m (the layout draws m legs).
 * ---- master diode (always on), wide-swing: CS gate tied to the cascode drain (IREF)
 XMMC IREF VBC XM VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ master cascode = array cascode, sets CS Vds = array X
 XMM XM IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ master CS = array unit CS, no source switch like the array (ref and boost legs both carry one: errors cancel)

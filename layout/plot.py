@@ -1,5 +1,4 @@
 # Nagsteer switch core layout picture
-# Run: klayout -zz -r layout/plot.py [-rd gds=FILE] [-rd png=FILE]
 import os
 
 import pya

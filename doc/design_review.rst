@@ -1,0 +1,160 @@
+Nagsteer design review
+======================
+
+Each case found in the review of the plan (R1 to R10), in the second review (S1, S2) and in the
+review of the first circuit (C1 to C12), with its severity, the fix or the reason for none, and
+the test or run that covers it. Severity: *high* would miss a binding row, *medium* eats a
+budget or hides a miss, *low* is a matter of method or form. Status says what the named run
+shows today: *closed*, *open* (built, not yet shown), or *not built*.
+
+Runs: "CI run F" is ``bash .ci/run`` on a clean clone of the commit that carries this table
+(its figures are in doc/results.md); "sim" is one ``signoff sim`` run of the named bench and
+corner. The switch core is its drawn layout's extraction in every whole-DAC bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by, status
+   * - R1
+     - high
+     - Wake-up kick on VBN and VBC after a long power-down.
+     - nagsteer_bias: 1x keep-alive leg in power-down, same-density boost legs awake, PDS
+       released after the boost legs are on.
+     - wakeup row, every corner, both codes, both PD timings. Closed: wakeup 39.9, 41.0, 31.7 and 37.2 ns at tt, ss_cold, ss_hot and ff_hot (CI run F).
+   * - R2
+     - high
+     - Single-rail drive skews bit 7 at the major carry.
+     - Dual-rail drivers, gP from Q and gN from QB through identical chains; Q and QB both
+       padded.
+     - glitch row; skew bench (each cell's switch current at the carry, both directions).
+       Closed: glitch 0.675, 0.869, 0.540 and 0.618 pV.s at tt, ss_cold, ss_hot and ff_hot on the extracted core; carry_skew row 1.6 to 3.1 ps against 4 (CI run F). The 6.8 ps first quoted here came from vd crossings of isolated steps (C5).
+   * - R3
+     - high
+     - Both switches of a pair off at the crossing.
+     - Make-before-break drivers.
+     - tail_dip row (skew bench), every corner. Closed: 19.9, 10.1, 11.1 and 28.4 mV (CI run F).
+   * - R4
+     - medium
+     - Compensation dummies sized from a static capacitance drift with corner.
+     - Dummies repeat the slice's input stage with the NOR input as load; counts from the .ac
+       Cin.
+     - cin bench; skew bench and glitch row at every corner. Closed: glitch and carry_skew at every corner as under R2 (CI run F).
+   * - R5
+     - medium
+     - Compensation blind to wiring.
+     - Cin measured at the ports of the extracted core; buses drawn to equal length and load;
+       re-pad if a ratio moves more than 3 %.
+     - cin bench on the extraction; glitch row on the extraction. Closed: cin on the extraction (tt, sim): Q7 130.7 fF, Q0 0.2527, Q1 0.5008, Q2 to Q6 0.9977 to 0.9984 of Q7; no ratio moved 3 %, no re-pad.
+   * - R6
+     - medium
+     - Partial-compensation residue of bits 0 and 1 grows with the latch's load-dependent
+       delay.
+     - Strong latch output stage.
+     - latch_load_delay row (latch bench), every corner. Closed: 35.1, 44.4, 46.2 and 29.5 ps; dcc_residue row 0.005 to 0.113 pV.s against 0.2 (CI run F).
+   * - R7
+     - high
+     - Power-down current of blocks that keep clocking.
+     - clkgen gates CLK at its first gate; the sequencer's clock goes through a kit clock gate.
+     - pd_current row with the sequencer's always-clocked cells in the powerdown bench (review
+       C6). Closed for what exists: 52.5 uA at ff_hot with the synchronisers and clock gate beside nagsteer_core (CI run F); the sequencer itself is not built.
+   * - R8
+     - high
+     - Test-mode entry and PD mid-walk.
+     - Synchronisers and asynchronous clear in the sequencer.
+     - Not built: sequencer bench and seqwalk row (pending ``sequencer``).
+   * - R9
+     - medium
+     - CI time of the model bench.
+     - model and model_glitch split.
+     - Not built: the model (pending ``model``).
+   * - R10
+     - medium
+     - Model timing too coarse for the agreement row.
+     - Per-cell rise and fall delays in the model.
+     - measure/tests/test_sfdr.py (unequal rise and fall) passes; the model is not built.
+   * - S1
+     - high
+     - The latches are transparent while CK is high, so a late D bit passes straight to the
+       switches.
+     - Interface rule: D stable from 100 ps before CLK rises until 300 ps after CLK falls;
+       the host launches D on the falling edge (datasheet).
+     - d_setup and d_hold rows (dtiming bench), every corner. Closed: setup -160 to -100 ps, hold 96 to 183 ps (CI run F).
+   * - S2
+     - medium
+     - SFDR from point samples cannot see skews of a few ps.
+     - The spectrum is taken from the exact edge times (measure/sfdr.py).
+     - measure/tests/test_sfdr.py passes; the model that uses it is not built.
+   * - C1
+     - medium
+     - Start-up device at the kit's bin edge (W = 0.42, L = 1): every DC point fell back to
+       gmin stepping.
+     - Start-up device at W = 0.5. On the extracted core the linearity sweep still falls back at most codes (KLU on the flat netlist, design notes); its pins go through 1 kOhm and the gmin of 1e-11 S stays as a speed aid.
+     - bias_startup row; linearity run time and fallback count. Open: start-up 171 to 418 ns (CI run F); the linearity runs still fall back at most codes on the extraction and take most of CI run F's 85 minutes.
+   * - C2
+     - low
+     - The start-up fault had its own pytest runner.
+     - A ``[[fault]]`` of signoff/nagsteer.toml (tests/cases/no_startup.patch, fails
+       spec:bias_startup); the runner is removed.
+     - faults check of CI run F. Closed: the fault is caught (CI run F).
+   * - C3
+     - medium
+     - Ideal sources drove the macro's pins; IREF in the startup bench could rise above VDD.
+     - benches/host.spice: D, PD, TEST_EN and T from the kit's buf_2 on a host supply, CLK
+       through 50 ohm and 1 pF, IREF from a pfet mirror on the host supply.
+     - Every whole-DAC bench of CI run F. Closed: the DC linearity deck alone feeds its pins through 1 kOhm from ideal levels, as the kit cells made its runs pass 15 minutes (design notes); startup and fullscale take IREF from the host mirror.
+   * - C4
+     - medium
+     - The crossings of the specification's ranges had not been run.
+     - Each block's shortest bench at five crossings (``make crossings``).
+     - Table in the design notes. Closed: every row read by those benches holds at the five crossings. The res and cap crossings change no figure, as no kit resistor or capacitor lies in a simulated path.
+   * - C5
+     - medium
+     - The skew bench timed vd's crossing of isolated steps and quoted 6.8 ps where the carry
+       has 1.2 to 1.7 ps.
+     - Each cell's switch current timed at the carry, both directions; latch bench added.
+     - skew and latch benches, every corner. Closed: carry skew, per-bit lag and tail dips at every corner; latch bench added (CI run F).
+   * - C6
+     - high
+     - Power-down current 51.6 uA on the core, 18 uA of it in the dummies; with the
+       sequencer's clocked cells about 58 of 60.
+     - Dummies cut to the input stage; the sequencer's synchronisers and clock gate in the
+       powerdown bench.
+     - pd_current row, ff_hot. Closed on the row: 52.5 uA of 60 (CI run F); leakage of switches, array and logic is 27.8 uA against its 15 uA budget (sim, split by block, design notes).
+   * - C7
+     - medium
+     - The zout bench measured the tail, not the cell's output.
+     - Z0(f) at IOUT through the on switch, at the real output and tail levels.
+     - zout bench, every corner. Closed: 330 to 674 MOhm at DC and 3.46 to 4.18 MOhm at 19 MHz; zout_dc and zout_19mhz rows (CI run F).
+   * - C8
+     - high
+     - Full scale 3 to 7 % low: the bias's PMOS mirror had no cascode and unequal Vsd.
+     - Not landed. Attempt 1, a cascoded short-L PMOS mirror, met the row at every corner but its linearity runs passed 15 minutes (design notes).
+     - fs_error row (fullscale bench), every corner. Open: -3.2, -6.8, -4.5 and -0.6 % at tt, ss_cold, ss_hot and ff_hot (CI run F); pending.
+   * - C9
+     - medium
+     - No bench showed the operating margins.
+     - margin bench: vds - vdsat of the unit source, cascode and on switch.
+     - margin row, every corner. Open: 14.5 mV at ss_hot, 94 to 98 mV elsewhere (CI run F); pending, with the analysis in the design notes.
+   * - C10
+     - low
+     - The README's results were copied by hand; no plots.
+     - doc/results.py writes doc/results.md from a run; doc/plots.py and layout/plot.py make
+       the PNG plots.
+     - doc/results.md and doc/plots/ from CI run F. Closed.
+   * - C11
+     - low
+     - Review table, test inputs and file heads not where or how the specification keeps
+       them.
+     - This file; tests/cases/; title-only file heads.
+     - Closed by reading each file touched.
+   * - C12
+     - high
+     - At wake-up the tails recharge from IOUTP: the output peaked at 3 to 4 times full scale
+       and VBC was kicked to 1.68 V.
+     - Not removed: a slow PDS fall and cascodes held off in power-down were tried (design notes). The datasheet states the excursion; the wake_peak row holds it below 1.2 V.
+     - wake_peak row (wakeup bench), every corner. Open: start-up 171 to 418 ns (CI run F); the linearity runs still fall back at most codes on the extraction and take most of CI run F's 85 minutes.2

@@ -4,8 +4,8 @@ An 8-bit, 100 MS/s binary-weighted current-steering DAC hard macro on SKY130 for
 255 cascoded NMOS units in a 16 x 16 common centroid, twelve switch cells (bit 6 split in two,
 bit 7 in four), dual-rail make-before-break switch drivers, eight gated-SR retiming latches with
 dynamic capacitance compensation (latch loads padded to 1/4, 1/2 and full), a wide-swing cascode
-bias with a keep-alive leg for power-down and a start-up device, and a weight-walk test mode. Its headline is a
-major-carry glitch of at most 3 pV.s.
+bias with a keep-alive leg for power-down and a start-up device, and a weight-walk test mode. Its
+headline is a major-carry glitch of at most 3 pV.s.
 
 ```
    CLK ──► clkgen ──CK──► latch 0 … latch 7 ──Q, QB──► swcore: 12 dual-rail drivers ──► IOUTP
@@ -16,65 +16,78 @@ major-carry glitch of at most 3 pV.s.
                 └── PDS (PD, its fall delayed until the boost legs are up) ──► swcore
 ```
 
-Status: the whole DAC exists at transistor level as hand-written SPICE and is not signed off.
-The model, the sequencer and the switch-core layout are not built; they stand in
-signoff/pending with everything else not met.
+The switch core is drawn in Magic (layout/nagsteer_swcore.tcl, 149 x 194 um) and every whole-DAC
+bench runs on its extraction; the bias, array, latches and clock buffer are hand-written SPICE.
+The real-number model, the test sequencer and the top level are not built yet; they stand in
+signoff/pending.
+
+![switch core layout](doc/plots/layout.png)
+
+![major-carry glitch, tt](doc/plots/glitch.png)
 
 ## Results
 
-Schematic of the whole DAC (no layout yet), KLU and Gear. Every figure below is from CI run E:
-`bash .ci/run` on a clean clone of commit 9f6247b (with the shared documents beside it), started
-2026-12-23 00:09; it passed (SIGNOFF OPEN: the open rows are the model's, on the pending list)
-in 3245 s. Its table is build/signoff/nagsteer/spec/table.md of such a run. Linearity rows are the
-worst of 30 mismatch samples at each corner. (CI run D, on b7a858e, gave the same value for every
-row but bias_startup, whose bench was then redefined: docs/notes.md.)
+doc/results.md holds every row at every corner of CI run F: `bash .ci/run` on a clean clone of commit 95fd387 with the shared documents beside it, started 2026-12-23 08:04, green, written by doc/results.py from that
+run's table. In short: the major-carry glitch is 0.54 to 0.87 pV.s over the four
+corners on the extracted core (stretch 1.5), settling 1.26 to 1.74 ns, DNL 0.30 and INL 0.18 LSB
+at worst over 30 samples at each corner, wake-up 32 to 41 ns, power 10.5 mW at tt and power-down
+current 52.5 uA at ff_hot. Two project rows are open: full scale, 3 to 7 % low at tt and the slow
+corners, and the headroom margin, 14.5 mV at ss_hot against 100 (signoff/pending, design notes).
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| glitch, 127 to 128 and back (pV.s) | <= 3 (stretch 1.5) | 0.453 | 0.521 | 0.305 | 0.432 |
-| settle, full-scale step to 0.5 LSB (ns) | <= 5 | 1.256 | 1.534 | 1.543 | 1.142 |
-| DNL, worst of 30 samples (LSB) | <= 0.5 | 0.244 | 0.297 | 0.207 | 0.211 |
-| INL, worst of 30 samples (LSB) | <= 0.5 | 0.149 | 0.181 | 0.129 | 0.129 |
-| walk against sweep, worst of 30 samples (LSB) | <= 0.1 | 3.6e-05 | - | - | - |
-| wakeup (ns) | <= 100 | 38.9 | 40.0 | 33.0 | 25.3 |
-| power, code ramp (mW) | <= 24 | 10.55 | - | - | - |
-| power-down current (uA) | <= 60 | - | - | - | 52.6 |
-| tail dip (mV, project row) | <= 50 | 25.5 | 20.5 | 22.3 | 29.2 |
-| D setup needed (ps, project row) | <= 100 | -107 | -142 | -144 | -90 |
-| D hold needed (ps, project row) | <= 300 | 114 | 168 | 152 | 92 |
-| bias start-up from a cold supply ramp (ns, project row) | <= 1000 | 162.9 | 185.4 | 196.9 | 144.3 |
-| SFDR, model (dBc) | >= 48 | not built (pending) | | | |
-| model against extracted glitch | <= 1 | not built (pending) | | | |
+signoff/swcore.toml, the drawn core alone, ends SIGNOFF PASS: zero DRC errors in KLayout and
+Magic, LVS match, and the spread of its cells' switching times within 3 ps at every corner.
+signoff/nagsteer.toml ends SIGNOFF OPEN: every row is met at every corner except the model's two
+(not built), full scale and the headroom margin, which are on the pending list.
 
-Design benches at tt (`signoff sim signoff/nagsteer.toml zout cin --corner tt`, one run each, on
-commit b7a858e): cin gives Q0/QB0 0.250, Q1/QB1 0.500, Q2-Q6 1.000 of Q7's load (67.9 fF); zout
-gives 21.6 MOhm for a unit at DC and 0.52 MOhm at 19 MHz.
-
-CI wall time: 3245 s (54 minutes) in run E on this machine's 8 cores (3139 s in run D). The 120 linearity runs (a
-DC sweep of 256 codes and 14 walk states each) take most of it; earlier tries and what they
-taught are in docs/notes.md.
+CI run F took 5115 s (85 minutes) on this machine's 8 cores, against the 40 minutes aimed at; for
+about 28 minutes of it three stray simulations of a debugging session shared the machine. The
+120 linearity runs take most of it: on the extracted core a DC sweep still falls back to gmin
+stepping at most codes (design notes), and samples 1 and 2 at tt took 5 min 22 s side by side
+on two cores (signoff sim). A glitch run at tt takes 121 s on one core (signoff sim). The
+extracted core holds 3364 transistors, 470 after its parallel fingers are merged, and 2671
+capacitors.
 
 ## Commands
 
-    make              # the sign-off: signoff run signoff/nagsteer.toml
-    bash .ci/run      # CI: installs what it needs, then `make test` (known-answer tests, then the sign-off)
+    make              # the sign-off: signoff run signoff/nagsteer.toml (draws and extracts the core first)
+    bash .ci/run      # CI: installs what it needs, then `make test`
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice and the
-SKY130 kit under PDK_ROOT; `make` builds a Python venv (numpy, scipy, pytest) in build/. The
-last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-everything that failed is on the pending list, signoff/pending, which CI prints.
+`make test` runs the known-answer tests (pytest), then `signoff run signoff/swcore.toml`, then
+`signoff run signoff/nagsteer.toml`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the switch core into build/layout (Magic, batch) |
+| `make extracted` | extracts it (`signoff extract`) and merges its parallel fingers into build/layout/nagsteer_swcore.merged.spice |
+| `make swcore` | signs off the drawn core alone |
+| `make crossings` | runs each block's shortest bench at the five crossings of the specification's ranges, outside CI |
+| `make array` | writes cells/nagsteer_array.spice from its generator |
+
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice, Magic,
+Netgen, KLayout and the SKY130 kit under PDK_ROOT; `make` builds a Python venv (numpy, scipy,
+pytest, matplotlib) in build/. The last line of `signoff run` is the verdict: only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means everything that failed is on the pending list, signoff/pending,
+which CI prints.
 
 While designing, one bench at one corner:
 
     signoff sim signoff/nagsteer.toml glitch --corner tt
 
+After a run, the results page and plots come from its folder:
+
+    python3 doc/results.py build/signoff/nagsteer signoff/nagsteer.toml "CI run F" > doc/results.md
+    python3 doc/results.py build/signoff/swcore signoff/swcore.toml "CI run F (switch core alone)" | sed 's/^#/##/' >> doc/results.md
+    build/venv/bin/python doc/plots.py build/signoff/nagsteer tt doc/plots
+    klayout -zz -r layout/plot.py -rd png=doc/plots/layout.png
+
 ## Files
 
 | path | what |
 |---|---|
-| cells/ | one block a file: nagsteer_bias, nagsteer_array (generated by gen_array.py), nagsteer_latch, nagsteer_clkgen, nagsteer_swcore (generated by gen_swcore.py), and the wiring nagsteer_core |
-| benches/ | ngspice decks: glitch, settle, linearity, wakeup, power, powerdown (locked rows); skew, dtiming, startup (project rows); cin, zout (design benches) |
-| measure/ | the posts that turn waveforms into figures, with known-answer tests in measure/tests; measure/tests/test_startup.py also runs the startup bench on a copy with a planted fault (measure/tests/planted) |
-| signoff/ | nagsteer.limits.toml (the locked specification rows, never edited), nagsteer.toml (cells, benches, project rows), pending |
-| docs/ | datasheet.md, notes.md (design failures, cause and fix), review.md (the design review's findings and how each is closed) |
-
+| cells/ | one block a file: nagsteer_bias, nagsteer_array (generated by gen_array.py), nagsteer_latch, nagsteer_clkgen, nagsteer_swcore (the schematic that LVS compares the layout with), and the wiring nagsteer_core |
+| layout/ | nagsteer_swcore.tcl (the core's layout script), merge_fingers.py, plot.py |
+| benches/ | ngspice decks: glitch, settle, linearity, wakeup, power, powerdown (locked rows); skew, latch, dtiming, startup, fullscale, margin (project rows); cin, zout (design benches); swspread (the core alone); host.spice (the host's pin drivers) |
+| measure/ | the posts that turn waveforms into figures, with known-answer tests in measure/tests |
+| signoff/ | nagsteer.limits.toml and swcore.limits.toml (the locked rows and corners, never edited), nagsteer.toml and swcore.toml (cells, benches, project rows, planted faults), pending |
+| tests/cases/ | the planted faults, each a patch that says it is a deliberate test bug |
+| doc/ | datasheet.md, results.md (generated), design_review.rst, notes.md (design failures, cause and fix), plots/ and the scripts that make them |

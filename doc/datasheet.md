@@ -1,24 +1,37 @@
 # Nagsteer datasheet (preliminary)
 
-8-bit, 100 MS/s binary-weighted current-steering DAC hard macro for video output, SKY130
-(nfet_01v8 and pfet_01v8 only), one supply VDD 1.62-1.98 V, -40 to 85 C. Preliminary: the
-figures below are schematic simulations of the whole DAC (no layout yet), each naming its run.
+Nagsteer is an 8-bit, 100 MS/s binary-weighted current-steering DAC hard macro for video output
+on SKY130 (nfet_01v8 and pfet_01v8 only), with one supply VDD of 1.62 to 1.98 V from -40 to
+85 C. Its switch core is drawn and every figure below that involves it comes from the extracted
+layout; the bias, unit array, latches and clock buffer are simulated as schematics with junction
+areas and estimated wire loads. Each figure names its run. "CI run F" is the sign-off run of the
+README, whose every row and corner is in doc/results.md.
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.62-1.98 V |
-| IREF | input, current | 20 uA sunk into the pin from a reference of its own (one LSB); the pin sits near 0.8 V |
-| CLK | input | conversion clock, up to 100 MHz; the latches are transparent while CLK is high |
-| D[7:0] | input | code, straight binary; see the interface rule below |
-| PD | input | power-down, active high; CLK may keep running |
-| TEST_EN | input | weight-walk test mode (with T[11:0] from the sequencer, not built yet) |
-| IOUTP, IOUTN | output, current | code k sinks k x 20 uA from IOUTP and (255 - k) x 20 uA from IOUTN; each side into 50 ohm to VDD parallel 2 pF |
+| pin | direction | range | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | analog and logic supply |
+| IREF | input, current | 20 uA sunk; the pin sits near 0.8 V | reference, one LSB; give it a source of its own whose compliance reaches the pin |
+| CLK | input | 0 to VDD, up to 100 MHz | conversion clock; the latches are transparent while CLK is high |
+| D[7:0] | input | 0 to VDD | code, straight binary; see the interface rule below |
+| PD | input | 0 to VDD | power-down, active high; CLK may keep running |
+| TEST_EN | input | 0 to VDD | weight-walk test mode (the sequencer that drives it is not built yet) |
+| IOUTP, IOUTN | output, current | from VDD down to VDD - 255 mV at full scale | code k sinks k x IREF from IOUTP and (255 - k) x IREF from IOUTN |
+
+Load each output with 50 ohm to VDD in parallel with 2 pF, as every figure here assumes. At full
+scale the output sits 255 mV below VDD.
+
+## Full-scale current
+
+Full scale is 255 x IREF by design, with no trim. Today it falls short at the slow corners, by
+3.2 % at tt, 6.8 % at ss_cold, 4.5 % at ss_hot and 0.6 % at ff_hot against the reference current the pin receives (fullscale bench, CI run F): the bias's PMOS
+mirror runs its diode at another drain voltage than its outputs. The 2 % row stays open
+(signoff/pending); the gain error is common to every code, so DNL and INL are not affected.
 
 ## Interface rules
 
-**D timing.** The retiming latches are transparent while CLK is high. D must be stable from
+**D timing.** The retiming latches are transparent while CLK is high. Hold D stable from
 t_su = 100 ps before CLK rises until t_h = 300 ps after CLK falls. A D bit that changes while CLK
 is high goes straight to its switches, and the bits then move at their own times: a 100 ps spread
 at the major carry is a glitch of about 25 pV.s against the 3 pV.s of the headline. Launch D from
@@ -26,48 +39,63 @@ the falling edge of the same CLK, with at least t_h of delay from that edge (a f
 clock-to-output plus wiring), so D settles in the low phase. At 100 MHz with a 50 % duty cycle
 this leaves 5 ns - t_su - t_h = 4.6 ns for D to settle.
 
-What the circuit needs (dtiming bench, schematic; the project rows d_setup and d_hold check it at
+What the circuit needs (dtiming bench, CI run F; the project rows d_setup and d_hold check it at
 every corner against the rule's t_su and t_h):
 
-| corner | setup needed (ps) | hold needed (ps) | CLK to latch output (ps) |
-|---|---|---|---|
-| tt, 1.8 V, 25 C | -107 | 114 | 385 |
-| ss, 1.62 V, -40 C | -142 | 168 | 529 |
-| ss, 1.62 V, 85 C | -144 | 152 | 539 |
-| ff, 1.98 V, 85 C | -90 | 92 | 317 |
+| corner | setup needed (ps) | hold needed (ps) |
+|---|---|---|
+| tt, 1.8 V, 25 C | -120 | 125 |
+| ss, 1.62 V, -40 C | -160 | 183 |
+| ss, 1.62 V, 85 C | -159 | 157 |
+| ff, 1.98 V, 85 C | -101 | 96 |
 
 A negative setup means D may arrive after the CLK pin rises: the clock path through the clock
-buffer is slower than the D path. (Run: the dtiming bench in CI run E of the README, Gear.)
+buffer is slower than the D path.
 
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
-delay later (0.65 ns at tt: the glitch bench's t_lat, CI run E of the README).
+delay later: 0.75 ns at tt, 1.07 ns at ss_cold, 1.03 ns at ss_hot, 0.62 ns at ff_hot (t_lat of the glitch bench, CI run F).
 
-**Power-down.** PD high opens both switches of every cell (both outputs go to VDD through the
-loads), stops the clock at the clock buffer's first gate and keeps a 1x bias leg alive. After PD
-falls, write the code at the next rising CLK edge; the output is within 0.5 LSB of final within
-the wake-up time below.
+## Power-up and power-down
 
-**Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current state,
-so no PD pulse is needed after the supply comes up. With VDD and the IREF source ramped from 0 V
-in 100 ns, the unit array current holds above 90 % of its final value 163 ns (tt), 185 ns
-(ss_cold), 197 ns (ss_hot) and 144 ns (ff_hot) from the start of the ramp (startup bench, bias and
-unit array, CI run E of the README). Allow the wake-up time after
-that before the first code counts.
+**Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current
+state, so no PD pulse is needed after the supply comes up. With VDD and the reference ramped
+from 0 V in 100 ns, the unit array current holds above 90 % of its final value 224 ns (tt), 418 ns (ss_cold), 314 ns (ss_hot) and 171 ns (ff_hot) from the
+start of the ramp (startup bench, CI run F). Allow the wake-up time after that before the first
+code counts.
+
+**Power-down.** PD high opens both switches of every cell, so both outputs rise to VDD through
+their loads, stops the clock at the clock buffer's first gate and keeps a 1x bias leg alive. The
+supply current is then 52.5 uA at ff, 1.98 V, 85 C, including the sequencer's always-clocked cells
+(powerdown bench, CI run F).
+
+**Wake-up.** After PD falls, write the code at the next rising CLK edge; the output is within
+0.5 LSB of its final value within the wake-up time in the table below. Expect an excursion on
+the way: in power-down the unit sources hold their tails at 0 V, and when the switches close the
+tails recharge from IOUTP. The differential output then swings up to 503 to 856 mV, two to three and a half times full scale, away from its final
+value for a few nanoseconds, at every corner (wakeup bench, CI run F). Blank the output, or ignore it, for the wake-up time.
 
 ## Characteristics
 
 | row | limit | measured | run |
 |---|---|---|---|
-| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.31-0.52 pV.s over four corners (tt 0.45) | glitch, CI run E (README) |
-| full-scale settling to 0.5 LSB | <= 5 ns | 1.14-1.54 ns over four corners (tt 1.26) | settle, CI run E |
-| DNL, INL | <= 0.5 LSB | DNL 0.30, INL 0.18 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run E |
-| wake-up | <= 100 ns | 25-40 ns over four corners (tt 38.9) | wakeup, CI run E |
-| power, code ramp, tt | <= 24 mW | 10.55 mW | power, CI run E |
-| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.6 uA | powerdown, CI run E |
-| weight walk against the code sweep | <= 0.1 LSB | 3.6e-05 LSB, worst of 30 samples at tt | linearity, CI run E |
+| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.54 to 0.87 pV.s over four corners (tt 0.68), extracted core | glitch, CI run F |
+| full-scale settling to 0.5 LSB | <= 5 ns | 1.26 to 1.74 ns (tt 1.39) | settle, CI run F |
+| DNL, INL | <= 0.5 LSB | DNL 0.30, INL 0.18 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run F |
+| weight walk against the code sweep | <= 0.1 LSB | 2.8e-05 LSB, worst of 30 samples at tt | linearity, CI run F |
+| wake-up | <= 100 ns | 32 to 41 ns (tt 39.9) | wakeup, CI run F |
+| power, code ramp, tt | <= 24 mW | 10.48 mW | power, CI run F |
+| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.5 uA | powerdown, CI run F |
+| unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 330 to 674 MOhm, 3.46 to 4.18 MOhm | zout, CI run F |
 | SFDR, 19 MHz tone | >= 48 dBc | not built | model (pending) |
 
 ## Test mode
 
 Not built yet: the sequencer and the tester procedure come with it (signoff/pending). The switch
 core already takes T[11:0] and TEST_EN: with TEST_EN high, cell k goes to IOUTP when Tk is high.
+
+## Layout
+
+The switch core measures 149 x 194 um (doc/plots/layout.png, from layout/plot.py). Its ports:
+Q, QB, T and TEST_EN on metal4 at the top edge, the tails C0 to C11 on metal3 at the bottom,
+IOUTP and IOUTN on metal5 at the right, PDS on metal3 at the top left, VDD and VSS on metal2 at
+the left.

@@ -159,8 +159,9 @@ match, each with the change that cleared it:
   2 us, and a dead bias is its own end state (without the start-up device: VBC 0.16 V at 2 us,
   "met" at -10 ns; tt). Fix: the bench judges the function, the unit array current against 255 x
   the reference current actually delivered, prints no figure when that ratio ends below 0.5 (a
-  dead bias gives ~1e-6), and times 90 % of the final current. measure/tests/test_startup.py runs
-  it on a copy with the start-up device removed (a planted patch) and expects no value.
+  dead bias gives ~1e-6), and times 90 % of the final current. A planted fault
+  (tests/cases/no_startup.patch, a `[[fault]]` of signoff/nagsteer.toml) removes the start-up
+  device, and the startup row must fail.
 - **`.meas ... when v(vbc)='0.9*vbc_v'` stopped ngspice** ("Undefined parameter [vbc_v]") under
   signoff's HSPICE-compatible parsing: a .meas result is not a netlist parameter. Fix: the
   measures run in the control block, the threshold passed as `$&thr`.
@@ -188,8 +189,111 @@ match, each with the change that cleared it:
   came out 12 ns, not 5. Fixes in the current cell: 12 VBC sections, PMOS L = 0.5, a shorter PDS
   delay element.
 
-## Open, measured
-- Unit Zout at 19 MHz is 0.52 MOhm against the 1 MOhm of the SFDR budget (zout, tt; at DC
-  21.6 MOhm, budget 20 MOhm). It bears on the model's SFDR, not built yet.
-- Latch load-dependent delay at full load, ss_cold (review R6, <= 55 ps) has no bench of its own
-  yet; the skew bench gives the per-bit delays it sums into.
+## Linearity run time on the extracted core (review C1)
+- **The start-up device at W = 0.42 (the kit's minimum width) stalled Newton**: with it every DC
+  point fell back to gmin stepping (review C1). At W = 0.5 and with the switch core as its
+  schematic, a 64-code sweep (tt, sample 1; ngspice on a copy of a signoff run folder with its
+  .spiceinit) needed one fallback and 23 s; at W = 0.42 it had fallen back 58 times in its first
+  70 s. With the new latch or the new switch-core schematic in place it needed 0 and 1.
+- **On the extracted core every run passed 15 minutes** (linearity, tt, samples 1 and 2, signoff
+  sim: the row had no value). Found by swapping parts on copies of the run folder: with the
+  extraction in place of the schematic the same 64-code sweep fell back 46 times in its first
+  minute; neither its capacitors nor its junction areas were the cause (removed, or set to the
+  schematic's: 38 and 35 fallbacks in 45 s), and its devices equal the schematic's one for one. Solved with Sparse 1.3 in
+  place of KLU, the sweep needed none (23 s), so KLU's pivoting on the flat netlist is the cause;
+  but Sparse is slow on the whole sweep (3 minutes for sample 1) and sample 2 still fell back at
+  most codes; KLU with pivrel = 0.5 helped on 64 codes and not on the whole run.
+- **The kit's buf_2 on every pin made each fallback expensive**: dynamic gmin stepping then
+  failed too and ngspice went on to true gmin and source stepping. With the pins fed through 1 kOhm
+  from ideal levels (a driver's output resistance; at DC the pins draw no current) dynamic gmin
+  stepping succeeds every time: linearity at tt, samples 1 and 2, ran in 5 min 22 s on two cores
+  (176 and 270 fallbacks; DNL 0.109, INL 0.078 LSB at most), on the first filler layout. That is what the deck does now, with the
+  gmin of 1e-11 S kept as a speed aid. Going straight to source stepping (gminsteps = 0) cut a
+  14-point walk from 152 s to 44 s but not the whole run.
+- **CI run F took 85 minutes** (5115 s, 8 cores), most of it in the 120 linearity runs at 4 to 8
+  minutes each; three stray debugging simulations shared the machine for its first 28 minutes.
+  Reordering the merged netlist's devices cell by cell cut the fallbacks of a 64-code sweep in
+  its first minutes (7 against 51) but made the sweep slower overall; not adopted.
+- **Twelve floating metal2 lines in the first filler layout**: the VSS fillers of the groups that
+  start at row 2 were tied to a rail outside their own span. LVS does not see metal with no
+  device; the extraction listed them as nets with capacitors only. Fix: each filler ties to the
+  rail at its foot where no slice group lies below.
+
+## nagsteer_bias, review repairs
+- **Full scale 3 to 7 % low** (review C8; fullscale bench, signoff sim: -6.8 % ss_cold, -4.5 %
+  ss_hot, -3.2 % tt, -0.6 % ff_hot). Two losses at ss_cold: the PMOS diode runs at Vsd 1.25 V
+  while its outputs run at 0.74 V (VBN legs) and 0.43 V (VBC sections), -3.9 %; PG sits at
+  0.37 V, so the reference legs' NMOS cascodes are in triode (Vds 0.094 V), -1.5 %. Attempt 1: every
+  PMOS mirror device at W = 20, L = 0.25 a 10 uA with a cascode of the same size, gate PC from a
+  weak pfet diode at 5 uA with 1.7 pF to VDD. Full scale -1.6 to +0.1 % at the four corners and
+  start-up 174 to 533 ns, but every linearity run passed 15 minutes (tt, samples 1 and 2, with
+  the buf_2 pins and KLU above) and the cascode margin at ss_hot went to -9 mV. Not landed; the
+  row stays pending.
+- **Margins** (review C9; margin bench, signoff sim, codes 0 and 255 alike by symmetry): the unit
+  source sits 94 to 98 mV above its vdsat at tt, ss_cold and ff_hot, 106 mV at ss_hot, where the
+  cascode has only 14.5 mV. At ss_hot and code 255 the tail sits at 0.646 V, the source's vdsat is
+  0.319 V and the cascode's 0.224 V: 104 to 120 mV are left for the two together, however VBC is
+  set. 100 mV each needs a wider array cascode (with its replicas in the bias) or a higher tail.
+  The margin bench first stopped on a singular matrix: it probed the switch core by its schematic
+  names, which the extraction inside nagsteer_core does not carry (signoff renames only a drawn
+  cell placed in the deck itself). Fix: the flat names, xsw.xc0_gp.
+- **Wake-up excursion** (review C12): not removed. A slow PDS fall (a 40 uA pull-down referenced
+  to VBN) lifted the dip of IOUTP from 0.82 to 1.27 V at tt, but the drivers' gain still snaps the
+  switch gates on, VBC is still kicked to 1.68 V and the switches came on 31 ns after PD. Holding
+  the cascodes off in power-down (VBC to VSS, an inner VBC for the bias) left VBC at 0.48 V 27 ns
+  after PD and IOUTP fell below its final level, and it would no longer open the switches in
+  power-down as the specification asks. The wake_peak row holds the excursion below 1.2 V.
+
+## Latch and carry timing, on the extracted core
+- **The latch missed review R6 on the extracted load** (131 fF a port against 68 fF on the
+  schematic): load-dependent delay 98 ps at ss_cold, 69.5 ps at tt, against 55. Fix: output stage
+  2.5 times wider (n 9, p 24), first stage scaled with it; now 29 to 46 ps (latch bench).
+- **Scaling the buffers evenly moved the Q/QB offset**: the rising output led the falling one by
+  83 ps at ss_cold, against 35. Fix: a weak first-stage nfet (1.8 against 7) and a stronger
+  cross-coupled NAND; about 40 ps, CLK to Q 574 ps.
+- **The stronger latch doubled the carry glitch** (0.364 to 0.674 pV.s at tt, glitch). The old
+  latch's lead on bits 0 and 1 had cancelled a lag of bits 2 to 4 from the core and the array
+  (by current centroid bit 2 lags bit 7 by 16 to 23 ps, bit 3 by 8 to 13, bit 4 by 4 to 5; by the
+  50 % point a few ps), which looks like the tail charge of the small cells. It stays within the
+  1.5 pV.s of the stretch row at every corner.
+- **The skew bench's probes failed on the extraction** (singular matrix at the probe's E source):
+  the same naming fault as the margin bench. Fix: the flat names.
+- **CLK to switch gate is 790 and 801 ps at ss_cold and ss_hot** against the 0.6 ns of the settle
+  budget (settle bench, clk_gate_ps); about 575 ps of it in clkgen and the latch. The settle row
+  holds with 3 ns to spare.
+
+## Output and supply benches
+- **zout measured the tail** (review C7): sources held every tail at 0.75 V. Fix: the test
+  voltage at IOUTP through the cell's own switch, the output at mid-scale (VDD - 127.5 mV), the
+  tails free; the switch current read through a probe device. A unit cell gives 281 to 699 MOhm
+  at DC and 3.46 to 4.16 MOhm at 19 MHz over the four corners (zout, signoff sim); on the
+  schematic at tt 710.7 MOhm and 2.86 MOhm, against the review's 668 and 2.88. Most of the
+  switch's 2.1 to 2.4 fF is drain junction and overlap that stays on IOUT in either state: the
+  part that moves with the code is printed apart (z0_step).
+- **Power-down current rose from 50.7 to 57.5 uA** (powerdown, ff_hot) when the latch output
+  stage grew: the eight latches leak 13.2 uA against 6.4. Split by block (one supply source a
+  block, on a copy): bias 24.2, latches 13.2, switch core without its dummies 8.0, dummies 5.6,
+  clkgen 1.1, the sequencer's four synchroniser flops, enable gate and clock gate 5.4 uA.
+  Leakage of switches, array and logic is 27.8 uA against its 15 uA budget; the row holds with
+  2.5 uA to spare.
+- **The res and cap crossings test nothing here**: ss with res and cap low gives figures equal to
+  ss_cold, ff with them high equal to ff_hot. No kit resistor or capacitor lies in a simulated
+  path, and the extracted and estimated wire capacitances are plain capacitors that the corner
+  does not scale.
+
+## Crossings (review C4)
+Each block's shortest bench once at each crossing of the specification's ranges (signoff sim
+with the corners of benches/crossings.corners, 0 samples, on the circuits of the day; the glitch
+and swspread runs on the first filler layout, the others on the switch core before the fillers,
+the bias as committed). Every row holds at every crossing.
+
+| bench | ss 1.98 V -40 C | ff 1.62 V 85 C | ff 1.98 V -40 C | ss, res and cap low | ff, res and cap high |
+|---|---|---|---|---|---|
+| startup, t_up (ns, <= 1000) | 220.3 | 253.1 | 185.1 | 509.9 | 172.5 |
+| dtiming, setup / hold (ps, <= 100 / 300) | -112.8 / 128.9 | -128.6 / 120.6 | -92.0 / 98.9 | -160.0 / 182.6 | -100.5 / 96.5 |
+| swspread, cell spread (ps, <= 3) | 1.25 | 2.10 | 0.23 | 1.38 | 2.13 |
+| zout, at DC / 19 MHz (MOhm) | 974 / 4.15 | 333 / 3.52 | 644 / 3.75 | 559 / 4.16 | 661 / 3.46 |
+| powerdown (uA, <= 60) | 27.3 | 41.9 | 28.7 | 25.7 | 57.5 |
+| glitch (pV.s, <= 3) | 0.759 | 0.563 | 0.727 | 0.858 | 0.619 |
+
+`make crossings` runs the same benches at the same crossings into build/crossings.
