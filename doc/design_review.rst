@@ -151,7 +151,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - Review table, test inputs and file heads not where or how the specification keeps
        them.
      - This file; tests/cases/; title-only file heads.
-     - Closed by reading each file touched.
+     - Closed for the file heads: every file this change touched opens with its title only
+       (checked line by line at review). The body comments were not all reread.
    * - C12
      - high
      - At wake-up the tails recharge from IOUTP: the output peaked at 3 to 4 times full scale

@@ -1,13 +1,4 @@
-"""Wake-up, as the architecture's section 4 defines it.
-
-Codes 255 (macro xa) and 0 (macro xb); final = each one's awake operating point (CLK held high,
-PD low), never the end of the run. LSB = (final(255) - final(0)) / 255. For each run (PD falling
-in the CLK low phase, and just after a rising edge), t_wake = last time |vd - final| > 0.5 LSB,
-from PD's 50 % fall. t_wake_ns = the largest of the four. The peak is the largest |vd - final|
-from PD's fall to the end of the run: at least |final| (vd is 0 in power-down), more where the
-tails recharge from the outputs. The overshoot is the largest excursion beyond final on the far
-side from vd at PD's fall (0 if none). wake_peak_mv and wake_overshoot_mv are the largest of four.
-"""
+"""Wake-up time and excursion"""
 import os
 import sys
 
@@ -31,7 +22,16 @@ def overshoot(t, vd, t_from, final):
 
 
 def measure(finals, runs, vdd):
-    """finals: (vd255, vd0); runs: {name: (t, pd, vd255, vd0)}."""
+    """finals: (vd255, vd0); runs: {name: (t, pd, vd255, vd0)}.
+
+    Codes 255 (macro xa) and 0 (macro xb); final = each one's awake operating point (CLK held high,
+    PD low), never the end of the run. LSB = (final(255) - final(0)) / 255. For each run (PD falling
+    in the CLK low phase, and just after a rising edge), t_wake = last time |vd - final| > 0.5 LSB,
+    from PD's 50 % fall. t_wake_ns = the largest of the four. The peak is the largest |vd - final|
+    from PD's fall to the end of the run: at least |final| (vd is 0 in power-down), more where the
+    tails recharge from the outputs. The overshoot is the largest excursion beyond final on the far
+    side from vd at PD's fall (0 if none). wake_peak_mv and wake_overshoot_mv are the largest of four.
+    """
     lsb = (finals[0] - finals[1]) / 255
     out = {}
     peaks = {}

@@ -45,7 +45,7 @@ about 28 minutes of it three stray simulations of a debugging session shared the
 stepping at most codes (design notes), and samples 1 and 2 at tt took 5 min 22 s side by side
 on two cores (signoff sim). A glitch run at tt takes 121 s on one core (signoff sim). The
 extracted core holds 3364 transistors, 470 after its parallel fingers are merged, and 2671
-capacitors.
+capacitors (make extracted, as CI run F ran it).
 
 ## Commands
 

@@ -95,7 +95,7 @@ core already takes T[11:0] and TEST_EN: with TEST_EN high, cell k goes to IOUTP 
 
 ## Layout
 
-The switch core measures 149 x 194 um (doc/plots/layout.png, from layout/plot.py). Its ports:
+The switch core measures 149 x 194 um, 28924 um2 (signoff's area figure, CI run F; picture in doc/plots/layout.png, from layout/plot.py). Its ports:
 Q, QB, T and TEST_EN on metal4 at the top edge, the tails C0 to C11 on metal3 at the bottom,
 IOUTP and IOUTN on metal5 at the right, PDS on metal3 at the top left, VDD and VSS on metal2 at
 the left.

@@ -117,6 +117,8 @@ match, each with the change that cleared it:
 | LVS: TEB shorted to VSS through a reused loop variable | each loop names its own coordinate |
 | tails of bits 6 and 7 of unequal length on IOUT | every tail of a pair runs to the pair's last switch row |
 | bit 7's output drop carries 2.56 mA, one via4 is rated 2.49 mA | two cuts |
+| LVS: cell 11's TSEL shorted to VSS: a select-track filler started on the rail at the foot of cell 10's rows, across cell 11's TSEL jog | a group above another ties its fillers to the rail two rows up |
+| LVS: TEST_EN shorted to T2 when bit 2's select row moved to row 34: its T stub fell on the TEST_EN line | the inverter's pair keeps the T stub of row 32 |
 
 - **Cell spread of 5.9 ps on the first extraction** (swspread, tt; 1.95 to 5.9 ps over the four
   corners against 0.18 to 1.11 on the schematic, and the 3 ps of the row). The slice wiring was
@@ -280,6 +282,12 @@ match, each with the change that cleared it:
   ss_cold, ff with them high equal to ff_hot. No kit resistor or capacitor lies in a simulated
   path, and the extracted and estimated wire capacitances are plain capacitors that the corner
   does not scale.
+
+## Known repetition
+- measure/swspread.py times a cell by the 50 % point of its current's share on IOUTP, and
+  measure/skew.py by the centroid and 50 % point of each rail's step: two measures of one kind,
+  written by two hands. They are not merged yet; the swspread row and the skew figures each
+  have their own known-answer tests.
 
 ## Crossings (review C4)
 Each block's shortest bench once at each crossing of the specification's ranges (signoff sim
