@@ -19,9 +19,9 @@ import itertools
 import math
 
 N = 16
-PITCH_X, PITCH_Y = 8.0, 12.0  # um, one unit (CS W=5 L=3 over cascode W=4 L=1) with its wiring
+PITCH_X, PITCH_Y = 8.0, 12.0  # um, one unit (CS W=5 L=3 over cascode W=4.8 L=0.3) with its wiring
 C_WIRE = 0.12e-15             # F/um, met2 over substrate with neighbours (area and fringe)
-UNIT = dict(cs=(5, 3), cc=(4, 1))  # W, L in um
+UNIT = dict(cs=(5, 3), cc=(4.8, 0.3))  # W, L in um
 
 
 def quadrant():
@@ -99,7 +99,7 @@ def main():
             w(f"XMcc{tag} VSS VSS s{tag} VSS sky130_fd_pr__nfet_01v8 w={wcc} l={lcc} {junction(wcc)} nf=1 $ dummy cascode, off")
             continue
         w(f"XMcs{tag} s{tag} VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wcs} l={lcs} {junction(wcs)} nf=1 $ unit CS: W*L=15 um2 for sigma(I)/I 0.5 %, Vov ~0.3 V at 20 uA")
-        w(f"XMcc{tag} {name} VBC s{tag} VSS sky130_fd_pr__nfet_01v8 w={wcc} l={lcc} {junction(wcc)} nf=1 $ unit cascode: L=1 for Zout, W=4 keeps Vgs low for headroom")
+        w(f"XMcc{tag} {name} VBC s{tag} VSS sky130_fd_pr__nfet_01v8 w={wcc} l={lcc} {junction(wcc)} nf=1 $ unit cascode: W/L = 16, vdsat 0.08-0.12 V (review C9 margins); Z0 still >= 356 MOhm")
     w("* estimated wire loads (C_WIRE per um of met2 over the lengths below)")
     for k in range(12):
         name = f"C{k}"

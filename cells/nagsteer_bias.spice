@@ -1,50 +1,64 @@
 * Nagsteer bias
 .subckt nagsteer_bias VDD VSS IREF PD VBN VBC PDS
-* Every leg runs at the unit density of the array: 20 uA per CS W=5 L=3 with a cascode W=4 L=1,
-* per nfet switch W=20 L=0.15, per pfet W=10 L=0.5 with a switch W=10 L=0.15. Identical legs are
-* one device with m (the layout draws m legs).
+* Every leg runs at the unit density of the array: 20 uA per CS W=5 L=3 with a cascode W=4.8
+* L=0.3, per nfet switch W=20 L=0.15; 10 uA per pfet W=20 L=0.25 with its cascode W=20 L=0.25
+* and a switch W=5 L=0.15. Identical legs are one device with m (the layout draws m legs).
 * ---- master diode (always on), wide-swing: CS gate tied to the cascode drain (IREF)
-XMMC IREF VBC XM VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ master cascode = array cascode, sets CS Vds = array X
+XMMC IREF VBC XM VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ master cascode = array cascode, sets CS Vds = array X
 XMM XM IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ master CS = array unit CS, no source switch like the array (ref and boost legs both carry one: errors cancel)
 * ---- keep-alive reference leg, 0.5x (10 uA), always on: keeps PG alive in PD
-XMKRC PG VBC XKR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.5x cascode (half width, same density)
+XMKRC PG VBC XKR VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 nf=1 $ 0.5x cascode (half width, same density)
 XMKR XKR IREF SKR VSS sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ 0.5x CS mirrored from master, 10 uA keeps PD current low
 XMKRW SKR VDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ always-on switch, same density as boost switches
 * ---- boost reference legs, 4 x 1x (20 uA each), on when awake
-XMBRC PG VBC XBR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); 1x cascode, same as array
+XMBRC PG VBC XBR VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 m=4 $ 4 legs in parallel (m=4, same density); 1x cascode, same as array
 XMBR XBR IREF SBR VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); 1x CS mirrored from master
 XMBRW SBR PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); boost-off switch at the source (strong near VSS)
-* ---- PMOS mirror diodes on PG (0.5x keep-alive + boost)
-XMPK PG PG SPK VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 0.5x PMOS diode, half the boost diode (W=5 L=0.5); PG sits at 0.66 V, Vsg 1.14 V, at tt (linearity deck, sample 1)
+* ---- PMOS mirror, cascoded (review C8: the plain mirror's diode ran at another Vsd than its
+* outputs, full scale -6.8 % at ss_cold). Mirror W=20 L=0.25 + cascode W=20 L=0.25 a 10 uA: W/L
+* = 80 for a low Vsg (PG at VDD - 1.08 V, ss_cold), so the reference-leg cascodes stay saturated.
+* Every mirror drain sits at PC + Vsg(cascode), the same on the diode and the outputs.
+* ---- cascode gate PC = VDD - Vsg of a weak diode (0.33 V ss_cold .. 0.87 V ff_hot): the mirror's
+* Vsd tracks the pfet corners. The VBC sections take no cascode (VBC only sets X, and the triode
+* bottoms are sized with their real current): with one, every DC point of the linearity sweep
+* fell back to gmin stepping
+XMPCD PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ weak diode at 5 uA
+XMPCS PC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nf=1 $ 0.25x of the master (5 uA), always on: PC recovers within the wake-up
+XMPCX VDD PC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ ~1.7 pF to VDD: holds PC while the boost cascodes switch
+* ---- PMOS diodes on PG: 0.5x always on, 4x awake
+XMPK PKD PG SPK VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ 0.5x mirror diode device
+XMPKC PG PC PKD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ 0.5x cascode, drain on PG (wide-swing)
 XMPKW SPK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ always-on twin of the pfet source switch
-XMPB PG PG SPB VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); 1x PMOS diode, awake
-XMPBW SPB PDI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=4 $ 4 legs in parallel (m=4, same density); boost-off switch at the source (strong near VDD)
+XMPB PBD PG SPB VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=8 $ 8 halves (m=8, same density); mirror diode device, awake
+XMPBC PG PC PBD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=8 $ cascode
+XMPBW SPB PDI VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=8 $ boost-off switch at the source (strong near VDD)
 * ---- VBN boost: 24 PMOS outputs into 24 cascoded diode legs on VBN
-XMPN VBN PG SPN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=24 $ 24 legs in parallel (m=24, same density); 1x PMOS output (20 uA)
-XMPNW SPN PDI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=24 $ 24 legs in parallel (m=24, same density); boost-off switch, same density as the diode's
-XMDNC VBN VBC XDN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=24 $ 24 legs in parallel (m=24, same density); 1x cascode = array cascode (Vds of CS matches the array)
+XMPN PND PG SPN VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=48 $ 48 halves (m=48, same density); PMOS output
+XMPNC VBN PC PND VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=48 $ cascode, saturated up to VBN = PC + |Vtp|
+XMPNW SPN PDI VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=48 $ boost-off switch, same density as the diode's
+XMDNC VBN VBC XDN VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 m=24 $ 24 legs in parallel (m=24, same density); 1x cascode = array cascode (Vds of CS matches the array)
 XMDN XDN VBN SDN VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=24 $ 24 legs in parallel (m=24, same density); 1x boost diode = array CS density; gm ~0.12 mS each
 XMDNW SDN PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=24 $ 24 legs in parallel (m=24, same density); boost-off switch; ~0.6 mV at 20 uA
-* ---- VBC keep-alive section 0.5x (10 uA), always on
-XMPCK VBC PG SPCK VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 0.5x PMOS output
-XMPCKW SPCK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ always-on twin of the pfet switch
-XMCKT VBC VBC XCK VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.5x cascode replica diode: VBC = X + Vgs(cascode)
-XMCKB XCK VBC SCK VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 0.5x triode bottom (W=1 L=4 ~ half of W=1 L=2): X ~ Vdsat(CS)+0.1
-XMCKW SCK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ always-on switch, same density
+* ---- VBC keep-alive section 0.25x (5 uA), always on: holds VBC in power-down
+XMPCK VBC PG SPCK VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 0.25x PMOS output, no cascode (as the boost sections); 0.5x cost 2.5 uA of power-down current
+XMPCKW SPCK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ always-on twin of the pfet switch
+XMCKT VBC VBC XCK VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ 0.25x cascode replica diode: VBC = X + Vgs(cascode)
+XMCKB XCK VBC SCK VSS sky130_fd_pr__nfet_01v8 w=1 l=6.08 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 0.25x triode bottom (W=1 L=6.08, a quarter of W=1 L=1.52)
+XMCKW SCK VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ always-on switch, same density
 * ---- VBC boost: 12 x 1x sections
-XMPC VBC PG SPC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=12 $ 12 legs in parallel (m=12, same density); 1x PMOS output
-XMPCW SPC PDI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=12 $ 12 legs in parallel (m=12, same density); boost-off switch
-XMCT VBC VBC XC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=12 $ 12 legs in parallel (m=12, same density); cascode replica diode (array cascode density)
-XMCB XC VBC SC VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=12 $ 12 legs in parallel (m=12, same density); triode bottom: X = 0.39 tt / 0.33 ss_cold / 0.46 ss_hot
+XMPC VBC PG SPC VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=24 $ 24 halves (m=24, same density); PMOS output, no cascode
+XMPCW SPC PDI VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=24 $ boost-off switch
+XMCT VBC VBC XC VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 m=12 $ 12 legs in parallel (m=12, same density); cascode replica diode (array cascode density)
+XMCB XC VBC SC VSS sky130_fd_pr__nfet_01v8 w=1 l=1.52 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=12 $ 12 legs in parallel (m=12, same density); triode bottom: its L sets X, so that source and cascode both sit >= 101 mV above vdsat (review C9; margin bench)
 XMCW SC PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=12 $ 12 legs in parallel (m=12, same density); boost-off switch
 * ---- PD tie: VBN to master (IREF) in power-down
 XMTN VBN PDI IREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ PD tie nfet; only holds DC (weak at ss_cold, leakage there is tiny)
 XMTP VBN PDB IREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ PD tie pfet, helps at ff
 * ---- start-up: the loop IREF -> PG -> VBC -> cascodes has a second, dead state (VBC = 0: every
 * cascode off, IREF pulled up to its source's compliance, no current into PG). A source follower
-* from IREF lifts VBC out of it. Awake VBC sits 0.32-0.43 V above IREF (ss_cold .. ss_hot; op of
-* the linearity deck), so Vgs < -0.3 V and it is off.
-XMSU VDD IREF VBC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ W=0.5: at the 0.42 bin edge Newton stalled in subthreshold (every DC point fell back to gmin); off by 0.3 V when awake
+* from IREF lifts VBC out of it. Awake VBC sits 0.29-0.39 V above VBN, the level of IREF (ss_cold ..
+* ff_hot; op of the fullscale deck at code 255), so Vgs < -0.29 V and it is off.
+XMSU VDD IREF VBC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ W=0.5: at the 0.42 bin edge Newton stalled in subthreshold (every DC point fell back to gmin); off by 0.29 V or more when awake
 * ---- logic: PDB = not PD, PDI = PD buffered
 XMI1N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives ~30 nfet switch gates (~0.6 pF)
 XMI1P PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drives ~30 nfet switch gates

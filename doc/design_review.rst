@@ -93,8 +93,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - medium
      - Start-up device at the kit's bin edge (W = 0.42, L = 1): every DC point fell back to
        gmin stepping.
-     - Start-up device at W = 0.5. On the extracted core the linearity sweep still falls back at most codes (KLU on the flat netlist, design notes); its pins go through 1 kOhm and the gmin of 1e-11 S stays as a speed aid.
-     - bias_startup row; linearity run time and fallback count. Open: start-up 171 to 418 ns (CI run F); the linearity runs still fall back at most codes on the extraction and take most of CI run F's 85 minutes.
+     - Start-up device at W = 0.5. On the extracted core the sweep still fell back at most codes; the netlist merger now turns every device's source toward its rail (half were reversed), which clears the fallbacks on CI run F's netlists (design notes). Pins through 1 kOhm; gmin of 1e-11 S kept as a speed aid.
+     - bias_startup row; linearity run time and fallback count. Open: start-up 143 to 453 ns (sim); with this change's bias the linearity runs still fall back at most codes (sim, design notes), and CI run time stays far above the 40 minutes aimed at.
    * - C2
      - low
      - The start-up fault had its own pytest runner.
@@ -133,13 +133,13 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
    * - C8
      - high
      - Full scale 3 to 7 % low: the bias's PMOS mirror had no cascode and unequal Vsd.
-     - Not landed. Attempt 1, a cascoded short-L PMOS mirror, met the row at every corner but its linearity runs passed 15 minutes (design notes).
-     - fs_error row (fullscale bench), every corner. Open: -3.2, -6.8, -4.5 and -0.6 % at tt, ss_cold, ss_hot and ff_hot (CI run F); pending.
+     - Cascoded pfet mirror (W = 20, L = 0.25 a 10 uA) on the diode and the VBN legs, gate PC from a weak diode; the VBC sections stay plain (with cascodes every DC point fell back to gmin stepping); VBC keep-alive cut to a quarter unit for the power-down current.
+     - fs_error row (fullscale bench), every corner. Closed: -0.83, -1.65, -1.06 and +0.15 % at tt, ss_cold, ss_hot and ff_hot (sim).
    * - C9
      - medium
      - No bench showed the operating margins.
-     - margin bench: vds - vdsat of the unit source, cascode and on switch.
-     - margin row, every corner. Open: 14.5 mV at ss_hot, 94 to 98 mV elsewhere (CI run F); pending, with the analysis in the design notes.
+     - margin bench: vds - vdsat of the unit source, cascode and on switch. Array cascode W = 4.8, L = 0.3 with its replicas, VBC generator's triode bottom at L = 1.52 (W = 12 met by more but slowed every linearity run; design notes).
+     - margin row, every corner. Closed: 119.2, 102.1, 101.3 and 140.0 mV at tt, ss_cold, ss_hot and ff_hot (sim); 1.3 mV to spare at ss_hot.
    * - C10
      - low
      - The README's results were copied by hand; no plots.
@@ -158,4 +158,4 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - At wake-up the tails recharge from IOUTP: the output peaked at 3 to 4 times full scale
        and VBC was kicked to 1.68 V.
      - Not removed: a slow PDS fall and cascodes held off in power-down were tried (design notes). The datasheet states the excursion; the wake_peak row holds it below 1.2 V.
-     - wake_peak row (wakeup bench), every corner. Open: start-up 171 to 418 ns (CI run F); the linearity runs still fall back at most codes on the extraction and take most of CI run F's 85 minutes.2
+     - wake_peak row (wakeup bench), every corner. Open (the excursion stays): 505 to 852 mV, wake-up 32.9 to 48.5 ns (sim).

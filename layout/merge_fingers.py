@@ -26,9 +26,46 @@ def parse(params):
     return values
 
 
+def rail_distance(lines):
+    """Channel steps from each net to the rail of its device type: nfet channels counted from VSS,
+    pfet channels from VDD (breadth first)."""
+    edges = {"n": {}, "p": {}}
+    for line in lines:
+        m = DEVICE.match(line)
+        if m:
+            _, d, _, s, _, model, _ = m.groups()
+            kind = "p" if "pfet" in model.lower() else "n"
+            edges[kind].setdefault(d, set()).add(s)
+            edges[kind].setdefault(s, set()).add(d)
+    distance = {}
+    for kind, rail in (("n", "VSS"), ("p", "VDD")):
+        steps, front = {rail: 0}, [rail]
+        while front:
+            ahead = []
+            for net in front:
+                for other in edges[kind].get(net, ()):
+                    if other not in steps:
+                        steps[other] = steps[net] + 1
+                        ahead.append(other)
+            front = ahead
+        distance[kind] = steps
+    return distance
+
+
+def reach(steps, net):
+    """A net's channel steps from the rail; the outputs, which reach no rail inside the core (a
+    switch between a tail and IOUT), count as the farthest."""
+    if net in steps:
+        return steps[net]
+    return float("inf") if net.upper().startswith("IOUT") else 1e9
+
+
 def merge(lines):
     """Fingers with the same model, size and four nets become one device with m; the junction
-    areas and perimeters are averaged, so their sum is kept. Every other line is kept as it is."""
+    areas and perimeters are averaged, so their sum is kept. Each device is turned so that its
+    source is the terminal nearer its rail (nfet: VSS, pfet: VDD), as a schematic draws it; Magic
+    writes either way round. Every other line is kept as it is."""
+    distance = rail_distance(lines)
     groups, order, kept = {}, [], []
     for line in lines:
         m = DEVICE.match(line)
@@ -38,7 +75,8 @@ def merge(lines):
         name, d, g, s, b, model, params = m.groups()
         values = parse(params)
         count = values.pop("m", 1.0)
-        if d > s:
+        steps = distance["p" if "pfet" in model.lower() else "n"]
+        if (reach(steps, d), s) < (reach(steps, s), d):
             d, s = s, d
             values = OrderedDict((SWAPPED.get(k, k), v) for k, v in values.items())
         size = tuple((k, round(v, 12)) for k, v in values.items() if k in ("w", "l", "nf"))

@@ -216,6 +216,29 @@ match, each with the change that cleared it:
   minutes each; three stray debugging simulations shared the machine for its first 28 minutes.
   Reordering the merged netlist's devices cell by cell cut the fallbacks of a 64-code sweep in
   its first minutes (7 against 51) but made the sweep slower overall; not adopted.
+- **Newton fails on the extracted core even where nothing changes** (ngspice on copies of CI run
+  F's run folders with signoff's .spiceinit). A sweep that holds code 0 at three points falls
+  back at the two repeated points (ss_cold sample 1); with the switch core as its schematic, at
+  none. Neither iteration limits (itl2 = 300 or 1000) nor tolerances change it, and the bias
+  replaced by ideal sources changes nothing, so it is the conditioning of the flat netlist, not
+  the bit flips. Latches replaced by ideal ones halve the fallbacks of a whole sweep (151 of
+  270). Sparse 1.3 in place of KLU: no fallback at tt samples 1 and 11 (68 and 77 s), 15 at ss_cold
+  samples 1 and 2, but every point at ss_cold sample 5 and ss_hot sample 7 (276 s and more), with
+  DNL and INL within 4e-8 LSB of KLU's. A gmin of 1e-9 S clears the repeated point but not a
+  whole sweep (212 to 237 fallbacks) and moves levels by up to 0.0077 LSB. A transient through
+  the codes (50 ns a code) agrees with the sweep within 2e-4 LSB but takes 7 to 10 iterations a
+  timepoint with 40 % rejected: no faster. None landed; the failing node is not yet named.
+- **The merger turned half the devices the wrong way round.** Magic writes each transistor's
+  drain and source in either order (of the 3364, 436 nfets with VSS as drain, 293 pfets with VDD
+  as drain, half the switches with the tail as drain), and the merger put them in alphabetical
+  order. Fix: layout/merge_fingers.py turns each device so that its source faces its rail
+  (channel steps from VSS for nfets, from VDD for pfets; the outputs count as farthest), as a
+  schematic draws it. On CI run F's netlists (ss_cold sample 1, ngspice on a copy of the run
+  folder) the three-point repeated-code test then needs no fallback (3 before), and a 32-code
+  sweep 6 fallbacks in 12.8 s against 32 in 27.7 s. With the bias and array of this change the
+  runs still fall back at most points (linearity, ss_cold and tt, samples 1 and 2: 254 to 270
+  fallbacks, 231 to 412 s each with four to eight runs sharing the machine; sim): the cause left
+  is in the circuit's conditioning, not the netlist's order.
 - **Twelve floating metal2 lines in the first filler layout**: the VSS fillers of the groups that
   start at row 2 were tied to a rail outside their own span. LVS does not see metal with no
   device; the extraction listed them as nets with capacitors only. Fix: each filler ties to the
@@ -229,13 +252,38 @@ match, each with the change that cleared it:
   PMOS mirror device at W = 20, L = 0.25 a 10 uA with a cascode of the same size, gate PC from a
   weak pfet diode at 5 uA with 1.7 pF to VDD. Full scale -1.6 to +0.1 % at the four corners and
   start-up 174 to 533 ns, but every linearity run passed 15 minutes (tt, samples 1 and 2, with
-  the buf_2 pins and KLU above) and the cascode margin at ss_hot went to -9 mV. Not landed; the
-  row stays pending.
+  the buf_2 pins and KLU above) and the cascode margin at ss_hot went to -9 mV. Not landed then.
+  Attempt 2, landed: the same cascoded mirror on the diode and the VBN legs; the VBC sections
+  keep plain pfet outputs (below), and the VBC keep-alive section is a quarter of a unit (5 uA):
+  with a half section uncascoded, pd_current came to 60.2 uA at ff_hot, against 54.1 uA now.
+  Full scale -1.65 % ss_cold, -1.06 % ss_hot, -0.83 % tt, +0.15 % ff_hot (fullscale bench, sim).
+- **Cascoded VBC outputs made every DC point fall back to gmin stepping**: with the pfet
+  cascodes on the VBC sections, a 32-code sweep (ss_cold, sample 1, ngspice on a copy of a run
+  folder) fell back at 32 of 32 points in 52 s; with the VBC outputs plain, at none, in 8 s.
+  Replacing the PC generator by an ideal source, a capacitor for its MOS capacitor, or the
+  mirror's L = 0.25 by 0.3 or 0.5 changed nothing. Cause not found; fix: no cascode on the VBC
+  outputs (VBC only sets X, and the triode bottoms are sized with the real section current).
+- **PC leg at 2.5 uA stopped the wake-up at ss_cold**: to win back power-down current the PC
+  diode's leg was halved, but the wakeup bench at ss_cold then ended 0.52 LSB off its final level:
+  PC, holding 1.7 pF, recovers from the boost cascodes' kick too slowly on 2.5 uA. Fix: back to
+  5 uA, with the weak diode at W = 1 (from 0.5), which lifts PC to 0.33 V ss_cold .. 0.87 V
+  ff_hot (probe of the fullscale deck, code 255, sim).
 - **Margins** (review C9; margin bench, signoff sim, codes 0 and 255 alike by symmetry): the unit
-  source sits 94 to 98 mV above its vdsat at tt, ss_cold and ff_hot, 106 mV at ss_hot, where the
-  cascode has only 14.5 mV. At ss_hot and code 255 the tail sits at 0.646 V, the source's vdsat is
-  0.319 V and the cascode's 0.224 V: 104 to 120 mV are left for the two together, however VBC is
-  set. 100 mV each needs a wider array cascode (with its replicas in the bias) or a higher tail.
+  source sat 94 to 98 mV above its vdsat at tt, ss_cold and ff_hot, 106 mV at ss_hot, where the
+  cascode had only 14.5 mV. At ss_hot and code 255 the tail sits at 0.646 V, the source's vdsat is
+  0.319 V and the cascode's 0.224 V: 104 to 120 mV were left for the two together, however VBC is
+  set. Fix: a cascode of lower vdsat, with its replicas in the bias, and the VBC generator's
+  triode bottom shortened to move X down. Tried (least margin over the four corners, sim): W = 8,
+  L = 0.5 with the old bottom, 46 mV (X rose 55 mV); W = 12, L = 0.5 with the bottom at L = 1.55,
+  105.5 mV; W = 12, L = 0.35 as two fingers, bottom at L = 1.5, 105.6 mV, and 114 mV once the VBC
+  outputs lost their cascodes (bottom 1.3). The W = 12 cascode was not landed: with it the
+  linearity runs fell back at most points (ss_cold, samples 1 and 2, 183 fallbacks and more,
+  past 270 s with two in parallel), and a 32-code sweep fell back at 17 to 22 points with
+  W = 6 to 12 against 7 with W = 4 (nf and bin made no difference). W = 4, L = 0.35 left 87 mV
+  (bottom 1.45). Landed: W = 4.8, L = 0.3, bottom at L = 1.52: margins 119.2 tt, 102.1 ss_cold,
+  101.3 ss_hot, 140.0 mV ff_hot; cascode vdsat 0.079 to 0.120 V. Z0 of a unit cell 356 to 505
+  MOhm at DC and 3.42 to 4.14 MOhm at 19 MHz (zout, sim). The row is met by 1.3 mV at ss_hot:
+  mismatch is not in this row's run.
   The margin bench first stopped on a singular matrix: it probed the switch core by its schematic
   names, which the extraction inside nagsteer_core does not carry (signoff renames only a drawn
   cell placed in the deck itself). Fix: the flat names, xsw.xc0_gp.
