@@ -4,9 +4,11 @@ nagsteer linearity: DC transfer and weight walk
 .include host.spice
 .param vdd=1.8
 
-* Speed aid: gmin 1e-11 S across each junction (ten times the default). A bit flip at DC makes
-* Newton fall back to dynamic gmin stepping at most codes; this gmin shortens each fallback.
-.option gmin=1e-11
+* Speed aids. Newton falls back to dynamic gmin stepping at most codes: gmin 1e-11 S across each
+* junction (ten times the default) shortens each fallback; itl2 = 20 and noopiter give up the
+* doomed direct tries sooner (36 % fewer iterations, levels within 3e-7 LSB; ss_cold, sample 1,
+* 64 codes and the walk)
+.option gmin=1e-11 itl2=20 noopiter
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -239,6 +239,12 @@ match, each with the change that cleared it:
   runs still fall back at most points (linearity, ss_cold and tt, samples 1 and 2: 254 to 270
   fallbacks, 231 to 412 s each with four to eight runs sharing the machine; sim): the cause left
   is in the circuit's conditioning, not the netlist's order.
+- **Every fallback first spent 150 Newton iterations that could not succeed.** When a DC point of
+  the sweep fails its itl2 = 50 iterations, ngspice tries a plain operating point (itl1 = 100)
+  before gmin stepping. With `itl2=20 noopiter` in the linearity deck, a 64-code sweep with the
+  walk took 19639 iterations against 30694, with levels within 3e-7 LSB (ss_cold, sample 1,
+  ngspice on a copy of a CI run folder of this change); a gminfactor of 100 on top gave no more
+  (21690). Landed in the deck.
 - **Twelve floating metal2 lines in the first filler layout**: the VSS fillers of the groups that
   start at row 2 were tied to a rail outside their own span. LVS does not see metal with no
   device; the extraction listed them as nets with capacitors only. Fix: each filler ties to the
