@@ -7,8 +7,9 @@ the test or run that covers it. Severity: *high* would miss a binding row, *medi
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
 
-Runs: "CI run F" is ``bash .ci/run`` on a clean clone of the commit that carries this table
-(its figures are in doc/results.md); "sim" is one ``signoff sim`` run of the named bench and
+Runs: "CI run G" is ``bash .ci/run`` on a clean clone of commit f25c13c (its figures are in
+doc/results.md); "CI run F" the same on commit 95fd387, before the bias and array repairs of C8
+and C9; "sim" is one ``signoff sim`` run of the named bench and
 corner. The switch core is its drawn layout's extraction in every whole-DAC bench.
 
 .. list-table::
@@ -94,7 +95,7 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - Start-up device at the kit's bin edge (W = 0.42, L = 1): every DC point fell back to
        gmin stepping.
      - Start-up device at W = 0.5. On the extracted core the sweep still fell back at most codes; the netlist merger now turns every device's source toward its rail (half were reversed), which clears the fallbacks on CI run F's netlists (design notes). Pins through 1 kOhm; gmin of 1e-11 S kept as a speed aid.
-     - bias_startup row; linearity run time and fallback count. Open: start-up 143 to 453 ns (sim); with this change's bias the linearity runs still fall back at most codes (sim, design notes), and CI run time stays far above the 40 minutes aimed at.
+     - bias_startup row; linearity run time and fallback count. Open: start-up 144 to 453 ns (CI run G); the linearity runs still fall back at most codes (design notes), 30420 core-seconds in all, and CI run G took 81 minutes against the 40 aimed at.
    * - C2
      - low
      - The start-up fault had its own pytest runner.
@@ -124,7 +125,7 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        sequencer's clocked cells about 58 of 60.
      - Dummies cut to the input stage; the sequencer's synchronisers and clock gate in the
        powerdown bench.
-     - pd_current row, ff_hot. Closed on the row: 52.5 uA of 60 (CI run F); leakage of switches, array and logic is 27.8 uA against its 15 uA budget (sim, split by block, design notes).
+     - pd_current row, ff_hot. Closed on the row: 54.1 uA of 60 (CI run G; 52.5 in CI run F); leakage of switches, array and logic is 27.8 uA against its 15 uA budget (sim, split by block, design notes).
    * - C7
      - medium
      - The zout bench measured the tail, not the cell's output.
@@ -134,12 +135,12 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - high
      - Full scale 3 to 7 % low: the bias's PMOS mirror had no cascode and unequal Vsd.
      - Cascoded pfet mirror (W = 20, L = 0.25 a 10 uA) on the diode and the VBN legs, gate PC from a weak diode; the VBC sections stay plain (with cascodes every DC point fell back to gmin stepping); VBC keep-alive cut to a quarter unit for the power-down current.
-     - fs_error row (fullscale bench), every corner. Closed: -0.83, -1.65, -1.06 and +0.15 % at tt, ss_cold, ss_hot and ff_hot (sim).
+     - fs_error row (fullscale bench), every corner. Closed: -0.83, -1.65, -1.06 and +0.15 % at tt, ss_cold, ss_hot and ff_hot (CI run G).
    * - C9
      - medium
      - No bench showed the operating margins.
      - margin bench: vds - vdsat of the unit source, cascode and on switch. Array cascode W = 4.8, L = 0.3 with its replicas, VBC generator's triode bottom at L = 1.52 (W = 12 met by more but slowed every linearity run; design notes).
-     - margin row, every corner. Closed: 119.2, 102.1, 101.3 and 140.0 mV at tt, ss_cold, ss_hot and ff_hot (sim); 1.3 mV to spare at ss_hot.
+     - margin row, every corner. Closed: 119.2, 102.1, 101.3 and 140.0 mV at tt, ss_cold, ss_hot and ff_hot (CI run G); 1.3 mV to spare at ss_hot, with no mismatch in the row.
    * - C10
      - low
      - The README's results were copied by hand; no plots.
@@ -158,4 +159,4 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - At wake-up the tails recharge from IOUTP: the output peaked at 3 to 4 times full scale
        and VBC was kicked to 1.68 V.
      - Not removed: a slow PDS fall and cascodes held off in power-down were tried (design notes). The datasheet states the excursion; the wake_peak row holds it below 1.2 V.
-     - wake_peak row (wakeup bench), every corner. Open (the excursion stays): 505 to 852 mV, wake-up 32.9 to 48.5 ns (sim).
+     - wake_peak row (wakeup bench), every corner. Open (the excursion stays): 505 to 852 mV, wake-up 32.9 to 48.5 ns (CI run G).

@@ -27,25 +27,24 @@ signoff/pending.
 
 ## Results
 
-doc/results.md holds every row at every corner of CI run F: `bash .ci/run` on a clean clone of commit 95fd387 with the shared documents beside it, started 2026-12-23 08:04, green, written by doc/results.py from that
-run's table. In short: the major-carry glitch is 0.54 to 0.87 pV.s over the four
-corners on the extracted core (stretch 1.5), settling 1.26 to 1.74 ns, DNL 0.30 and INL 0.18 LSB
-at worst over 30 samples at each corner, wake-up 32 to 41 ns, power 10.5 mW at tt and power-down
-current 52.5 uA at ff_hot. Two project rows are open: full scale, 3 to 7 % low at tt and the slow
-corners, and the headroom margin, 14.5 mV at ss_hot against 100 (signoff/pending, design notes).
+doc/results.md holds every row at every corner of CI run G: `bash .ci/run` on a clean clone of
+commit f25c13c with the shared documents beside it, started 2026-12-23 14:11, green, written by
+doc/results.py from that run's table. In short: the major-carry glitch is 0.59 to 0.87 pV.s over
+the four corners on the extracted core (stretch 1.5), settling 1.26 to 1.71 ns, DNL 0.21 and INL
+0.14 LSB at worst over 30 samples at each corner, wake-up 33 to 48 ns, power 10.8 mW at tt and
+power-down current 54.1 uA at ff_hot. Full scale is within -1.65 to +0.15 % of 255 x IREF and the
+smallest headroom margin is 101.3 mV (ss_hot), both without trim.
 
 signoff/swcore.toml, the drawn core alone, ends SIGNOFF PASS: zero DRC errors in KLayout and
 Magic, LVS match, and the spread of its cells' switching times within 3 ps at every corner.
-signoff/nagsteer.toml ends SIGNOFF OPEN: every row is met at every corner except the model's two
-(not built), full scale and the headroom margin, which are on the pending list.
+signoff/nagsteer.toml ends SIGNOFF OPEN: every row is met at every corner except the model's two,
+SFDR and glitch agreement, which wait for the real-number model (signoff/pending).
 
-CI run F took 5115 s (85 minutes) on this machine's 8 cores, against the 40 minutes aimed at; for
-about 28 minutes of it three stray simulations of a debugging session shared the machine. The
-120 linearity runs take most of it: on the extracted core a DC sweep still falls back to gmin
-stepping at most codes (design notes), and samples 1 and 2 at tt took 5 min 22 s side by side
-on two cores (signoff sim). A glitch run at tt takes 121 s on one core (signoff sim). The
-extracted core holds 3364 transistors, 470 after its parallel fingers are merged, and 2671
-capacitors (make extracted, as CI run F ran it).
+CI run G took 4836 s (81 minutes) on this machine's 8 cores, against the 40 minutes aimed at. The
+120 linearity runs take most of it (30420 core-seconds, 134 to 456 s each with eight in
+parallel): on the extracted core the DC sweep still falls back to gmin stepping at most codes
+(design notes). The extracted core holds 3364 transistors, 470 after its parallel fingers are
+merged, and 2671 capacitors (make extracted, as CI run G ran it).
 
 ## Commands
 
@@ -75,8 +74,8 @@ While designing, one bench at one corner:
 
 After a run, the results page and plots come from its folder:
 
-    python3 doc/results.py build/signoff/nagsteer signoff/nagsteer.toml "CI run F" > doc/results.md
-    python3 doc/results.py build/signoff/swcore signoff/swcore.toml "CI run F (switch core alone)" | sed 's/^#/##/' >> doc/results.md
+    python3 doc/results.py build/signoff/nagsteer signoff/nagsteer.toml "CI run G" > doc/results.md
+    python3 doc/results.py build/signoff/swcore signoff/swcore.toml "CI run G (switch core alone)" | sed 's/^#/##/' >> doc/results.md
     build/venv/bin/python doc/plots.py build/signoff/nagsteer tt doc/plots
     klayout -zz -r layout/plot.py -rd png=doc/plots/layout.png
 

@@ -4,7 +4,7 @@ Nagsteer is an 8-bit, 100 MS/s binary-weighted current-steering DAC hard macro f
 on SKY130 (nfet_01v8 and pfet_01v8 only), with one supply VDD of 1.62 to 1.98 V from -40 to
 85 C. Its switch core is drawn and every figure below that involves it comes from the extracted
 layout; the bias, unit array, latches and clock buffer are simulated as schematics with junction
-areas and estimated wire loads. Each figure names its run. "CI run F" is the sign-off run of the
+areas and estimated wire loads. Each figure names its run. "CI run G" is the sign-off run of the
 README, whose every row and corner is in doc/results.md.
 
 ## Pins
@@ -24,10 +24,10 @@ scale the output sits 255 mV below VDD.
 
 ## Full-scale current
 
-Full scale is 255 x IREF by design, with no trim. Today it falls short at the slow corners, by
-3.2 % at tt, 6.8 % at ss_cold, 4.5 % at ss_hot and 0.6 % at ff_hot against the reference current the pin receives (fullscale bench, CI run F): the bias's PMOS
-mirror runs its diode at another drain voltage than its outputs. The 2 % row stays open
-(signoff/pending); the gain error is common to every code, so DNL and INL are not affected.
+Full scale is 255 x IREF by design, with no trim: 5.1 mA at the nominal 20 uA. Against the
+reference current the pin receives it is -0.83 % at tt, -1.65 % at ss_cold, -1.06 % at ss_hot and
++0.15 % at ff_hot (fullscale bench, no mismatch, CI run G). The gain error is common to every
+code, so DNL and INL are not affected.
 
 ## Interface rules
 
@@ -39,7 +39,7 @@ the falling edge of the same CLK, with at least t_h of delay from that edge (a f
 clock-to-output plus wiring), so D settles in the low phase. At 100 MHz with a 50 % duty cycle
 this leaves 5 ns - t_su - t_h = 4.6 ns for D to settle.
 
-What the circuit needs (dtiming bench, CI run F; the project rows d_setup and d_hold check it at
+What the circuit needs (dtiming bench, CI run G; the project rows d_setup and d_hold check it at
 every corner against the rule's t_su and t_h):
 
 | corner | setup needed (ps) | hold needed (ps) |
@@ -53,39 +53,39 @@ A negative setup means D may arrive after the CLK pin rises: the clock path thro
 buffer is slower than the D path.
 
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
-delay later: 0.75 ns at tt, 1.07 ns at ss_cold, 1.03 ns at ss_hot, 0.62 ns at ff_hot (t_lat of the glitch bench, CI run F).
+delay later: 0.76 ns at tt, 1.07 ns at ss_cold, 1.03 ns at ss_hot, 0.62 ns at ff_hot (t_lat of the glitch bench, CI run G).
 
 ## Power-up and power-down
 
 **Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current
 state, so no PD pulse is needed after the supply comes up. With VDD and the reference ramped
-from 0 V in 100 ns, the unit array current holds above 90 % of its final value 224 ns (tt), 418 ns (ss_cold), 314 ns (ss_hot) and 171 ns (ff_hot) from the
-start of the ramp (startup bench, CI run F). Allow the wake-up time after that before the first
+from 0 V in 100 ns, the unit array current holds above 90 % of its final value 198 ns (tt), 453 ns (ss_cold), 260 ns (ss_hot) and 144 ns (ff_hot) from the
+start of the ramp (startup bench, CI run G). Allow the wake-up time after that before the first
 code counts.
 
 **Power-down.** PD high opens both switches of every cell, so both outputs rise to VDD through
-their loads, stops the clock at the clock buffer's first gate and keeps a 1x bias leg alive. The
-supply current is then 52.5 uA at ff, 1.98 V, 85 C, including the sequencer's always-clocked cells
-(powerdown bench, CI run F).
+their loads, stops the clock at the clock buffer's first gate and keeps small bias legs alive. The
+supply current is then 54.1 uA at ff, 1.98 V, 85 C, including the sequencer's always-clocked cells
+(powerdown bench, CI run G).
 
 **Wake-up.** After PD falls, write the code at the next rising CLK edge; the output is within
 0.5 LSB of its final value within the wake-up time in the table below. Expect an excursion on
 the way: in power-down the unit sources hold their tails at 0 V, and when the switches close the
-tails recharge from IOUTP. The differential output then swings up to 503 to 856 mV, two to three and a half times full scale, away from its final
-value for a few nanoseconds, at every corner (wakeup bench, CI run F). Blank the output, or ignore it, for the wake-up time.
+tails recharge from IOUTP. The differential output then swings up to 505 to 852 mV, two to three and a half times full scale, away from its final
+value for a few nanoseconds, at every corner (wakeup bench, CI run G). Blank the output, or ignore it, for the wake-up time.
 
 ## Characteristics
 
 | row | limit | measured | run |
 |---|---|---|---|
-| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.54 to 0.87 pV.s over four corners (tt 0.68), extracted core | glitch, CI run F |
-| full-scale settling to 0.5 LSB | <= 5 ns | 1.26 to 1.74 ns (tt 1.39) | settle, CI run F |
-| DNL, INL | <= 0.5 LSB | DNL 0.30, INL 0.18 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run F |
-| weight walk against the code sweep | <= 0.1 LSB | 2.8e-05 LSB, worst of 30 samples at tt | linearity, CI run F |
-| wake-up | <= 100 ns | 32 to 41 ns (tt 39.9) | wakeup, CI run F |
-| power, code ramp, tt | <= 24 mW | 10.48 mW | power, CI run F |
-| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 52.5 uA | powerdown, CI run F |
-| unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 330 to 674 MOhm, 3.46 to 4.18 MOhm | zout, CI run F |
+| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.59 to 0.87 pV.s over four corners (tt 0.65), extracted core | glitch, CI run G |
+| full-scale settling to 0.5 LSB | <= 5 ns | 1.26 to 1.71 ns (tt 1.39) | settle, CI run G |
+| DNL, INL | <= 0.5 LSB | DNL 0.21, INL 0.14 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run G |
+| weight walk against the code sweep | <= 0.1 LSB | 2.1e-05 LSB, worst of 30 samples at tt | linearity, CI run G |
+| wake-up | <= 100 ns | 33 to 48 ns (tt 38.0) | wakeup, CI run G |
+| power, code ramp, tt | <= 24 mW | 10.82 mW | power, CI run G |
+| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run G |
+| unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run G |
 | SFDR, 19 MHz tone | >= 48 dBc | not built | model (pending) |
 
 ## Test mode
@@ -95,7 +95,7 @@ core already takes T[11:0] and TEST_EN: with TEST_EN high, cell k goes to IOUTP 
 
 ## Layout
 
-The switch core measures 149 x 194 um, 28924 um2 (signoff's area figure, CI run F; picture in doc/plots/layout.png, from layout/plot.py). Its ports:
+The switch core measures 149 x 194 um, 28924 um2 (signoff's area figure, CI run G; picture in doc/plots/layout.png, from layout/plot.py). Its ports:
 Q, QB, T and TEST_EN on metal4 at the top edge, the tails C0 to C11 on metal3 at the bottom,
 IOUTP and IOUTN on metal5 at the right, PDS on metal3 at the top left, VDD and VSS on metal2 at
 the left.
