@@ -216,6 +216,9 @@ match, each with the change that cleared it:
   minutes each; three stray debugging simulations shared the machine for its first 28 minutes.
   Reordering the merged netlist's devices cell by cell cut the fallbacks of a 64-code sweep in
   its first minutes (7 against 51) but made the sweep slower overall; not adopted.
+- **CI run G took 81 minutes** (4836 s, 8 cores, f25c13c): the 120 linearity runs took 30420
+  core-seconds (134 to 456 s a run with eight in parallel; 34345 in CI run F), still falling back
+  at most codes with this change's bias and array.
 - **Newton fails on the extracted core even where nothing changes** (ngspice on copies of CI run
   F's run folders with signoff's .spiceinit). A sweep that holds code 0 at three points falls
   back at the two repeated points (ss_cold sample 1); with the switch core as its schematic, at
