@@ -1,8 +1,8 @@
 * Nagsteer bias
 .subckt nagsteer_bias VDD VSS IREF PD VBN VBC PDS
 * Every leg runs at the unit density of the array: 20 uA per CS W=5 L=3 with a cascode W=4.8
-* L=0.3, per nfet switch W=20 L=0.15; 10 uA per pfet W=20 L=0.25 with its cascode W=20 L=0.25
-* and a switch W=5 L=0.15. Identical legs are one device with m (the layout draws m legs).
+* L=0.3, per nfet switch W=20 L=0.15; 10 uA per pfet W=20 L=0.25 (with a cascode W=20 L=0.25 but
+* on VBC) and a switch W=5 L=0.15. Identical legs are one device with m (the layout draws m legs).
 * ---- master diode (always on), wide-swing: CS gate tied to the cascode drain (IREF)
 XMMC IREF VBC XM VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18 nf=1 $ master cascode = array cascode, sets CS Vds = array X
 XMM XM IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ master CS = array unit CS, no source switch like the array (ref and boost legs both carry one: errors cancel)
@@ -40,7 +40,7 @@ XMDNC VBN VBC XDN VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=1
 XMDN XDN VBN SDN VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=24 $ 24 legs in parallel (m=24, same density); 1x boost diode = array CS density; gm ~0.12 mS each
 XMDNW SDN PDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=24 $ 24 legs in parallel (m=24, same density); boost-off switch; ~0.6 mV at 20 uA
 * ---- VBC keep-alive section 0.25x (5 uA), always on: holds VBC in power-down
-XMPCK VBC PG SPCK VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 0.25x PMOS output, no cascode (as the boost sections); 0.5x cost 2.5 uA of power-down current
+XMPCK VBC PG SPCK VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 0.25x PMOS output, no cascode (as the boost sections); at 0.5x pd_current was 60.2 uA at ff_hot
 XMPCKW SPCK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ always-on twin of the pfet switch
 XMCKT VBC VBC XCK VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ 0.25x cascode replica diode: VBC = X + Vgs(cascode)
 XMCKB XCK VBC SCK VSS sky130_fd_pr__nfet_01v8 w=1 l=6.08 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 0.25x triode bottom (W=1 L=6.08, a quarter of W=1 L=1.52)

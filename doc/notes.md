@@ -264,7 +264,8 @@ match, each with the change that cleared it:
   the buf_2 pins and KLU above) and the cascode margin at ss_hot went to -9 mV. Not landed then.
   Attempt 2, landed: the same cascoded mirror on the diode and the VBN legs; the VBC sections
   keep plain pfet outputs (below), and the VBC keep-alive section is a quarter of a unit (5 uA):
-  with a half section uncascoded, pd_current came to 60.2 uA at ff_hot, against 54.1 uA now.
+  with a half section uncascoded, pd_current came to 60.2 uA at ff_hot (powerdown, sim, with the
+  W = 12 cascode below), against 54.1 uA now (CI run G).
   Full scale -1.65 % ss_cold, -1.06 % ss_hot, -0.83 % tt, +0.15 % ff_hot (fullscale bench, sim).
 - **Cascoded VBC outputs made every DC point fall back to gmin stepping**: with the pfet
   cascodes on the VBC sections, a 32-code sweep (ss_cold, sample 1, ngspice on a copy of a run
@@ -274,7 +275,8 @@ match, each with the change that cleared it:
   outputs (VBC only sets X, and the triode bottoms are sized with the real section current).
 - **PC leg at 2.5 uA stopped the wake-up at ss_cold**: to win back power-down current the PC
   diode's leg was halved, but the wakeup bench at ss_cold then ended 0.52 LSB off its final level:
-  PC, holding 1.7 pF, recovers from the boost cascodes' kick too slowly on 2.5 uA. Fix: back to
+  PC, holding 1.7 pF, likely recovers from the boost cascodes' kick too slowly on 2.5 uA (not
+  probed). Fix: back to
   5 uA, with the weak diode at W = 1 (from 0.5), which lifts PC to 0.33 V ss_cold .. 0.87 V
   ff_hot (probe of the fullscale deck, code 255, sim).
 - **Margins** (review C9; margin bench, signoff sim, codes 0 and 255 alike by symmetry): the unit
@@ -288,7 +290,7 @@ match, each with the change that cleared it:
   outputs lost their cascodes (bottom 1.3). The W = 12 cascode was not landed: with it the
   linearity runs fell back at most points (ss_cold, samples 1 and 2, 183 fallbacks and more,
   past 270 s with two in parallel), and a 32-code sweep fell back at 17 to 22 points with
-  W = 6 to 12 against 7 with W = 4 (nf and bin made no difference). W = 4, L = 0.35 left 87 mV
+  W = 6 to 12 against 7 with W = 4 (old bias; nf and bin made no difference). W = 4, L = 0.35 left 87 mV
   (bottom 1.45). Landed: W = 4.8, L = 0.3, bottom at L = 1.52: margins 119.2 tt, 102.1 ss_cold,
   101.3 ss_hot, 140.0 mV ff_hot; cascode vdsat 0.079 to 0.120 V. Z0 of a unit cell 356 to 505
   MOhm at DC and 3.42 to 4.14 MOhm at 19 MHz (zout, sim). The row is met by 1.3 mV at ss_hot:
