@@ -1,0 +1,49 @@
+// Nagsteer test-mode sequencer
+
+module nagsteer_seq (
+    input  logic        clk,
+    input  logic        test_en,
+    input  logic        pd,
+    output logic [11:0] t
+);
+
+    localparam logic [3:0] ALL_OFF = 4'd0;
+    localparam logic [3:0] ALL_ON  = 4'd13;
+
+    logic test_meta, test_sync;
+    logic awake_meta, awake_sync;
+    logic walk_enable, walk_clock;
+    logic [3:0] state;
+
+    // Synchronise TEST_EN: cleared at once while low, released on the second CLK edge
+    always_ff @(posedge clk or negedge test_en)
+        if (!test_en) {test_sync, test_meta} <= 2'b00;
+        else          {test_sync, test_meta} <= {test_meta, 1'b1};
+
+    // Synchronise PD the same way, so that PD overrides test mode without a clock
+    always_ff @(posedge clk or posedge pd)
+        if (pd) {awake_sync, awake_meta} <= 2'b00;
+        else    {awake_sync, awake_meta} <= {awake_meta, 1'b1};
+
+    assign walk_enable = test_sync & awake_sync;
+
+    // Gate the walk clock; the kit cell latches the enable while CLK is low, so no edge is cut
+    sky130_fd_sc_hd__dlclkp_1 walk_gate (
+        .CLK (clk),
+        .GATE(walk_enable),
+        .GCLK(walk_clock)
+    );
+
+    // Step the walk: all-off, cell 0 ... cell 11, all-on; illegal states return to all-off
+    always_ff @(posedge walk_clock or negedge walk_enable)
+        if (!walk_enable)                   state <= ALL_OFF;
+        else if (state >= ALL_ON)           state <= ALL_OFF;
+        else                                state <= state + 4'd1;
+
+    // Decode the state; all-off for every state outside the walk
+    always_comb
+        if (state == ALL_ON)                 t = 12'hFFF;
+        else if (state != ALL_OFF && state < ALL_ON) t = 12'd1 << (state - 4'd1);
+        else                                 t = 12'h000;
+
+endmodule

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Nagsteer sequencer bench in Icarus
+set -euo pipefail
+root="$(cd "$(dirname "$0")/.." && pwd)"
+out="${1:-${SIGNOFF_DIR:-$root/build/seq}}"
+netlist="${2:-}"
+cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+mkdir -p "$out"
+
+# Take the real-number model where it is built in, else the ideal output stage
+model="$root/model/nagsteer_model.sv"
+if [ ! -f "$model" ]; then
+  model="$root/tb/nagsteer_ideal_dac.sv"
+fi
+echo "seq: output stage from ${model#$root/}"
+
+# Compile the RTL, or a routed netlist given as the second argument, with the kit's cell models
+if [ -n "$netlist" ]; then
+  design=(-DGATES "$netlist")
+  echo "seq: gate-level netlist $netlist"
+else
+  design=("$root/rtl/nagsteer_seq.sv")
+fi
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o "$out/seq.vvp" \
+  "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
+  "$root/tb/nagsteer_seq_tb.sv" "$model" "${design[@]}" > "$out/compile.log" 2>&1 || {
+  cat "$out/compile.log"; exit 1; }
+
+# Run; the bench exits non-zero on any failure
+cd "$out"
+vvp -n seq.vvp | tee sim.log
