@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= /tmp/nagsteer-pip-cache
 
-.PHONY: all signoff swcore test pytest array layout extracted crossings
+.PHONY: all signoff swcore test pytest seq flow array layout extracted crossings
 
 all: signoff
 
@@ -22,7 +22,15 @@ swcore: $(PY) layout
 pytest: $(PY)
 	$(PY) -m pytest -q measure/tests
 
-test: pytest swcore signoff
+# The sequencer's Icarus bench (RTL), and its flow: routed on sky130hd, checked, and written as
+# SPICE into build/flow/nagsteer_seq.spice for the top level
+seq:
+	bash tb/run.sh build/seq
+
+flow:
+	bash flow/run.sh build/flow
+
+test: pytest seq flow swcore signoff
 
 # cells/nagsteer_array.spice is generated; rerun after editing the generator.
 array:
