@@ -8,11 +8,11 @@ cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 mkdir -p "$out"
 
 # Take the real-number model where it is built in, else the ideal output stage
-model="$root/model/nagsteer_model.sv"
+model="${NAGSTEER_MODEL:-$root/model/nagsteer_model.sv}"
 if [ ! -f "$model" ]; then
   model="$root/tb/nagsteer_ideal_dac.sv"
 fi
-echo "seq: output stage from ${model#$root/}"
+echo "seq: output stage from ${model#"$root"/}"
 
 # Compile the RTL, or a routed netlist given as the second argument, with the kit's cell models
 if [ -n "$netlist" ]; then
