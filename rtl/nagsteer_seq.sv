@@ -15,15 +15,17 @@ module nagsteer_seq (
     logic walk_enable, walk_clock;
     logic [3:0] state;
 
-    // Synchronise TEST_EN: cleared at once while low, released on the second CLK edge
+    // Synchronise TEST_EN: cleared at once while low, released on the second CLK edge.
+    // The first flop samples the pin rather than a constant 1, so that in power-down no flop
+    // takes a 1 at D against its reset on every CLK edge.
     always_ff @(posedge clk or negedge test_en)
         if (!test_en) {test_sync, test_meta} <= 2'b00;
-        else          {test_sync, test_meta} <= {test_meta, 1'b1};
+        else          {test_sync, test_meta} <= {test_meta, test_en};
 
     // Synchronise PD the same way, so that PD overrides test mode without a clock
     always_ff @(posedge clk or posedge pd)
         if (pd) {awake_sync, awake_meta} <= 2'b00;
-        else    {awake_sync, awake_meta} <= {awake_meta, 1'b1};
+        else    {awake_sync, awake_meta} <= {awake_meta, !pd};
 
     assign walk_enable = test_sync & awake_sync;
 
