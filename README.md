@@ -18,8 +18,10 @@ headline is a major-carry glitch of at most 3 pV.s.
 
 The switch core is drawn in Magic (layout/nagsteer_swcore.tcl, 149 x 194 um) and every whole-DAC
 bench runs on its extraction; the bias, array, latches and clock buffer are hand-written SPICE.
-The real-number model, the test sequencer and the top level are not built yet; they stand in
-signoff/pending.
+The test-mode sequencer is SystemVerilog (rtl/nagsteer_seq.sv), checked in Icarus and routed on
+the kit's sky130hd standard cells by the stock OpenROAD flow, which writes it as SPICE
+(build/flow/nagsteer_seq.spice). The real-number model and the top level are not built yet; they
+stand in signoff/pending.
 
 ![switch core layout](doc/plots/layout.png)
 
@@ -51,8 +53,8 @@ merged, and 2671 capacitors (make extracted, as CI run G ran it).
     make              # the sign-off: signoff run signoff/nagsteer.toml (draws and extracts the core first)
     bash .ci/run      # CI: installs what it needs, then `make test`
 
-`make test` runs the known-answer tests (pytest), then `signoff run signoff/swcore.toml`, then
-`signoff run signoff/nagsteer.toml`. Other targets:
+`make test` runs the known-answer tests (pytest), the sequencer's bench and flow, then
+`signoff run signoff/swcore.toml`, then `signoff run signoff/nagsteer.toml`. Other targets:
 
 | target | what it does |
 |---|---|
@@ -61,9 +63,12 @@ merged, and 2671 capacitors (make extracted, as CI run G ran it).
 | `make swcore` | signs off the drawn core alone |
 | `make crossings` | runs each block's shortest bench at the five crossings of the specification's ranges, outside CI |
 | `make array` | writes cells/nagsteer_array.spice from its generator |
+| `make seq` | runs the sequencer's Icarus bench on the RTL (tb/run.sh), about a second |
+| `make flow` | routes the sequencer on sky130hd, checks DRC and timing at four Liberty corners, runs the bench on the routed netlist and writes build/flow/nagsteer_seq.spice (flow/run.sh), about 70 s on 2 cores |
 
 The project needs the `signoff` command (the machine's tested sign-off tool), ngspice, Magic,
-Netgen, KLayout and the SKY130 kit under PDK_ROOT; `make` builds a Python venv (numpy, scipy,
+Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME,
+and the SKY130 kit under PDK_ROOT; `make` builds a Python venv (numpy, scipy,
 pytest, matplotlib) in build/. The last line of `signoff run` is the verdict: only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means everything that failed is on the pending list, signoff/pending,
 which CI prints.
@@ -88,5 +93,8 @@ After a run, the results page and plots come from its folder:
 | benches/ | ngspice decks: glitch, settle, linearity, wakeup, power, powerdown (locked rows); skew, latch, dtiming, startup, fullscale, margin (project rows); cin, zout (design benches); swspread (the core alone); host.spice (the host's pin drivers) |
 | measure/ | the posts that turn waveforms into figures, with known-answer tests in measure/tests |
 | signoff/ | nagsteer.limits.toml and swcore.limits.toml (the locked rows and corners, never edited), nagsteer.toml and swcore.toml (cells, benches, project rows, planted faults), pending |
+| rtl/ | nagsteer_seq.sv, the test-mode sequencer |
+| tb/ | the sequencer's self-checking bench, its runner, and an ideal output stage used until the real-number model is in model/ |
+| flow/ | the sequencer's ORFS configuration and constraints, its run script, the routed checks and timing, and write_spice.py |
 | tests/cases/ | the planted faults, each a patch that says it is a deliberate test bug |
 | doc/ | datasheet.md, results.md (generated), design_review.rst, notes.md (design failures, cause and fix), plots/ and the scripts that make them |

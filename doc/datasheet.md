@@ -16,7 +16,7 @@ README, whose every row and corner is in doc/results.md.
 | CLK | input | 0 to VDD, up to 100 MHz | conversion clock; the latches are transparent while CLK is high |
 | D[7:0] | input | 0 to VDD | code, straight binary; see the interface rule below |
 | PD | input | 0 to VDD | power-down, active high; CLK may keep running |
-| TEST_EN | input | 0 to VDD | weight-walk test mode (the sequencer that drives it is not built yet) |
+| TEST_EN | input | 0 to VDD | weight-walk test mode, stepped by CLK (see Test mode) |
 | IOUTP, IOUTN | output, current | from VDD down to VDD - 255 mV at full scale | code k sinks k x IREF from IOUTP and (255 - k) x IREF from IOUTN |
 
 Load each output with 50 ohm to VDD in parallel with 2 pF, as every figure here assumes. At full
@@ -90,8 +90,47 @@ value for a few nanoseconds, at every corner (wakeup bench, CI run G). Blank the
 
 ## Test mode
 
-Not built yet: the sequencer and the tester procedure come with it (signoff/pending). The switch
-core already takes T[11:0] and TEST_EN: with TEST_EN high, cell k goes to IOUTP when Tk is high.
+With TEST_EN high and PD low, the test-mode sequencer forces the twelve switch cells through a
+walk of fourteen states, one state for each rising CLK edge, and then starts the walk again. CLK
+is the tester's clock here, at any rate up to 100 MHz, and D is ignored.
+
+| state | T[11:0], hex | units on IOUTP | ideal vd |
+|---|---|---|---|
+| all-off | 000 | 0 | -255 mV |
+| cell k, k = 0 to 5 | 1 << k | 2^k | (2^k - 127.5) x 2 mV |
+| cell k, k = 6 to 11 | 1 << k | 32 | -191 mV |
+| all-on | FFF | 255 | +255 mV |
+
+Cells 6 and 7 are the two halves of bit 6, and cells 8 to 11 the four quarters of bit 7. The
+weight of cell k is its level less the all-off level.
+
+**Entry.** TEST_EN passes through a two-flop synchroniser, so the outputs stay at all-off for two
+rising edges after TEST_EN rises, and cell 0 follows at the third. Do not count edges to find a
+state: read the all-off and all-on levels, which bracket every walk, and take the twelve states
+between them as cells 0 to 11.
+
+**Leaving and interrupting.** TEST_EN low or PD high returns the walk to all-off at once, without
+a clock edge, and holds it there. A pulse of either, however short, restarts the walk: all-off
+for two edges after the pulse ends, then cell 0. PD overrides TEST_EN. With TEST_EN low the
+macro converts D as usual.
+
+**Power-up.** Hold PD high or TEST_EN low while the supply comes up. T is then all-off from the
+moment the inputs are driven, before any CLK edge, which the sequencer bench checks on the RTL
+and on the routed netlist (reset_unknown = 0).
+
+**Faults.** A state outside the walk, from an upset, reads as all-off and is followed by all-off
+at the next edge.
+
+**Power-down.** In power-down CLK reaches only the four synchroniser flops and the clock gate;
+the walk register and the decoder do not toggle. The routed sequencer alone draws 5.36 uA there at
+ff, 1.98 V, 85 C with CLK at 100 MHz, as the six stand-in cells of the powerdown bench do (5.35
+uA; hand ngspice decks, design notes).
+
+The sequencer is 95 kit standard cells (sky130_fd_sc_hd) on a 50 x 50 um block, routed by the
+stock OpenROAD flow with no design-rule violation (picture in doc/plots/seq_layout.png). At
+100 MHz with a 5 % derate its worst setup slack is 2.353 ns (ss, 1.60 V, -40 C) and its worst
+hold slack 0.121 ns (ff, 1.95 V, -40 C), over the kit's ss and ff Liberty at -40 and 100 C
+(flow bench). The tester procedure for the weight walk is still pending (signoff/pending).
 
 ## Layout
 

@@ -364,3 +364,30 @@ the bias as committed). Every row holds at every crossing.
 | glitch (pV.s, <= 3) | 0.759 | 0.563 | 0.727 | 0.858 | 0.619 |
 
 `make crossings` runs the same benches at the same crossings into build/crossings.
+
+## Test-mode sequencer
+Figures from `bash flow/run.sh` (the flow bench, its own Liberty corners) and `bash tb/run.sh`
+(the seq bench), or from hand ngspice decks kept outside the tree, as named: the routed netlist
+alone (build/flow/nagsteer_seq.spice) at ff, 1.98 V, 85 C, CLK at 100 MHz through 100 ohm,
+PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
+- **The first routed block put eight clkbuf_8 on CLK itself**: the tree builder's root, leaf and
+  two latency-balancing buffers toward the clock gate's branch. CLK keeps running in power-down,
+  so each would have been clocked there, against review R7's four flops and one clock gate. Fix:
+  the tree is built on the gated walk clock only (CTS_ARGS in flow/config.mk); CLK drives its
+  five sinks directly, and the project row seq_pd_clocked counts them on the routed layout.
+- **The reset test was blind in RTL**: with the walk register's asynchronous clear removed (a
+  scratch mutant), the decoder's if chain read the unknown state as all-off, so T stayed 0 and
+  reset_unknown 0. Fix: the bench watches the state register too, and the flow runs the same
+  bench on the routed netlist, where the kit's cell models carry the unknown to T.
+- **The first synchronisers doubled the sequencer's power-down current**: 7.71 uA against 5.35 uA
+  for the six stand-in cells of the powerdown bench (hand decks above). Their first flops took a
+  constant 1 at D while held in reset, and paid for it on every CLK edge; with CLK stopped the
+  routed block draws 0.013 uA, so all of it was clocked. Fix: each first flop samples its own
+  pin (TEST_EN, or PD inverted), which is low while the reset holds; 5.36 uA.
+- **Removal at the enabling edge is timed although it cannot fail**: the walk register's clear is
+  released one CLK edge before the clock gate passes an edge, yet OpenSTA checks removal at that
+  edge, and the flow put two hold buffers (dlygate4sd3_1) on the enable. No exception was taken;
+  the worst hold slack, 0.121 ns at ff, -40 C, is that removal path.
+- **Run times** on this machine, 2 cores: seq bench 0.7 s (signoff sim, RTL, 94 states), flow
+  bench 69 s (signoff sim; the stock flow 58 s of it), the transistor-level walk of the routed
+  netlist at tt about 50 s for 230 ns (hand deck).
