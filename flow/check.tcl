@@ -9,7 +9,7 @@ set violations [regexp -all -line {^\s*violation type} [read $report]]
 close $report
 puts "drc_violations = $violations"
 
-# Count the cells on CLK itself: these keep toggling in power-down
+# Count the cells on CLK itself, which keep toggling in power-down
 set clocked 0
 foreach iterm [[[ord::get_db_block] findNet clk] getITerms] {
     incr clocked

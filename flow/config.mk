@@ -13,7 +13,7 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# 40 um square core: the smallest that catches a met4 and a met5 strap of the stock grid
+# Make the core 40 um square, the smallest that catches a met4 and a met5 strap of the stock grid
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.5
@@ -21,5 +21,5 @@ export PLACE_DENSITY = 0.5
 export OR_SEED = 1
 
 # Build a tree on the gated walk clock only. CLK keeps running in power-down, so every buffer
-# on it would be clocked there; it drives the four synchroniser flops and the clock gate alone.
+# on it would be clocked there. It drives the four synchroniser flops and the clock gate alone.
 export CTS_ARGS = -clk_nets walk_clock -sink_clustering_enable

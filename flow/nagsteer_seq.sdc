@@ -5,7 +5,7 @@ create_clock -name clk -period 10.0 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
-# TEST_EN and PD are asynchronous; each clears its synchroniser and is released by it
+# Leave TEST_EN and PD untimed. Each clears its synchroniser at once and is released by it.
 set_false_path -from [get_ports {test_en pd}]
 
 # T drives the switch core's test muxes, which the walk reads as DC levels

@@ -15,7 +15,7 @@ module nagsteer_seq (
     logic walk_enable, walk_clock;
     logic [3:0] state;
 
-    // Synchronise TEST_EN: cleared at once while low, released on the second CLK edge.
+    // Synchronise TEST_EN, cleared at once while low and released on the second CLK edge.
     // The first flop samples the pin rather than a constant 1, so that in power-down no flop
     // takes a 1 at D against its reset on every CLK edge.
     always_ff @(posedge clk or negedge test_en)
@@ -29,20 +29,20 @@ module nagsteer_seq (
 
     assign walk_enable = test_sync & awake_sync;
 
-    // Gate the walk clock; the kit cell latches the enable while CLK is low, so no edge is cut
+    // Gate the walk clock. The kit cell latches the enable while CLK is low, so no edge is cut.
     sky130_fd_sc_hd__dlclkp_1 walk_gate (
         .CLK (clk),
         .GATE(walk_enable),
         .GCLK(walk_clock)
     );
 
-    // Step the walk: all-off, cell 0 ... cell 11, all-on; illegal states return to all-off
+    // Step the walk from all-off through cell 0 to cell 11 and all-on, and out of illegal states
     always_ff @(posedge walk_clock or negedge walk_enable)
         if (!walk_enable)                   state <= ALL_OFF;
         else if (state >= ALL_ON)           state <= ALL_OFF;
         else                                state <= state + 4'd1;
 
-    // Decode the state; all-off for every state outside the walk
+    // Decode the state, all-off outside the walk
     always_comb
         if (state == ALL_ON)                 t = 12'hFFF;
         else if (state != ALL_OFF && state < ALL_ON) t = 12'd1 << (state - 4'd1);

@@ -1,6 +1,6 @@
 // Nagsteer ideal output stage
 
-// Stands in for nagsteer_model when the real-number model is not in the build: ideal unit
+// Stands in for nagsteer_model when the real-number model is not in the build, with ideal unit
 // weights, 50 ohm loads and no delay, so the sequencer bench still checks every level.
 module nagsteer_model (
     input  logic        clk,

@@ -54,7 +54,7 @@ module nagsteer_seq_tb;
 
     always @(ioutp or ioutn) vd = ioutn - ioutp;
 
-    // Count unknown outputs from the moment the inputs are driven; in RTL the decoder's if
+    // Count unknown outputs from the moment the inputs are driven. In RTL the decoder's if
     // reads an unknown state as all-off, so the state register is watched too
     logic [3:0] state_probe;
 `ifdef GATES
@@ -78,7 +78,7 @@ module nagsteer_seq_tb;
             return 12'h000;
     endfunction
 
-    // Weigh a cell pattern: cells 0 to 5 are bits 0 to 5, cells 6 to 11 are 32 units each
+    // Weigh a cell pattern, 2^k units for cells 0 to 5 and 32 for cells 6 to 11
     function automatic int units (logic [11:0] cells);
         int sum = 0;
         for (int i = 0; i < 12; i++)
@@ -86,7 +86,7 @@ module nagsteer_seq_tb;
         return sum;
     endfunction
 
-    // Check one walk state: the pattern and the differential level it gives
+    // Check one walk state, its pattern and the differential level it gives
     task automatic check_state (int state, string scene, int kind);
         real expected, error_lsb;
         if (t !== levels(state)) begin
@@ -123,7 +123,7 @@ module nagsteer_seq_tb;
         end
     endtask
 
-    // Check the re-entry after a disable: all-off for the synchroniser's edges, then cell 0
+    // Check the re-entry after a disable, all-off for the synchroniser's edges and then cell 0
     task automatic reenter (string scene, int kind);
         for (int i = 1; i < ENTRY_EDGES; i++) begin
             next_sample();
@@ -157,7 +157,7 @@ module nagsteer_seq_tb;
     endtask
 
 `ifndef GATES
-    // Force an illegal state into the register between edges; it must read and go all-off
+    // Force an illegal state into the register between edges, which must read and go all-off
     logic [3:0] forced_state;
 
     task automatic force_illegal (logic [3:0] value);
@@ -178,7 +178,7 @@ module nagsteer_seq_tb;
     initial begin
         int seq_failures;
 
-        // Power up: inputs unknown until 1 ns, then PD high and TEST_EN low, no CLK edge yet
+        // Power up with the inputs unknown until 1 ns, then PD high and TEST_EN low, before any CLK edge
         #1.0;
         pd = 1'b1;
         test_en = 1'b0;
@@ -196,7 +196,7 @@ module nagsteer_seq_tb;
         test_en = 1'b1;
         hold_edges(5, "pd holds", PD);
 
-        // TEST_EN low holds all-off while awake; D drives the DAC
+        // Hold all-off with TEST_EN low while awake, D driving the DAC
         pd = 1'b0;
         test_en = 1'b0;
         hold_edges(4, "test_en low", TEST_EN);

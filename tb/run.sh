@@ -26,6 +26,6 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o "$out/seq.vvp" \
   "$root/tb/nagsteer_seq_tb.sv" "$model" "${design[@]}" > "$out/compile.log" 2>&1 || {
   cat "$out/compile.log"; exit 1; }
 
-# Run; the bench exits non-zero on any failure
+# Run the bench, which exits non-zero on any failure
 cd "$out"
 vvp -n seq.vvp | tee sim.log
