@@ -390,4 +390,6 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   the worst hold slack, 0.121 ns at ff, -40 C, is that removal path.
 - **Run times** on this machine, 2 cores: seq bench 0.7 s (signoff sim, RTL, 94 states), flow
   bench 69 s (signoff sim; the stock flow 58 s of it), the transistor-level walk of the routed
-  netlist at tt about 50 s for 230 ns (hand deck).
+  netlist at tt about 50 s for 230 ns (hand deck, CLK at 100 MHz, PD falling at 20 ns and
+  TEST_EN rising at 32 ns). That walk read all-off for five edges, cells 0 to 11, all-on and
+  all-off again, sampled 9 ns after each edge.
