@@ -62,12 +62,18 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - Power-down current of blocks that keep clocking.
      - clkgen gates CLK at its first gate; the sequencer's clock goes through a kit clock gate.
      - pd_current row with the sequencer's always-clocked cells in the powerdown bench (review
-       C6). Closed for what exists: 52.5 uA at ff_hot with the synchronisers and clock gate beside nagsteer_core (CI run F); the sequencer itself is not built.
+       C6). Closed for what exists: 52.5 uA at ff_hot with the synchronisers and clock gate beside nagsteer_core (CI run F). The routed sequencer keeps
+       exactly those five cells on CLK (seq_pd_clocked row, flow bench) and draws 5.36 uA alone at
+       ff, 1.98 V, 85 C against 5.35 uA for the stand-in cells (hand ngspice decks, design notes).
+       Open until powerdown runs on the top level with it (pending ``nagsteer``).
    * - R8
      - high
      - Test-mode entry and PD mid-walk.
      - Synchronisers and asynchronous clear in the sequencer.
-     - Not built: sequencer bench and seqwalk row (pending ``sequencer``).
+     - seq_failures and seq_reset_unknown rows (seq bench, RTL), gates_seq_failures and
+       gates_reset_unknown (the same bench on the routed netlist). Closed in logic: PD, short and
+       held, a TEST_EN pulse and forced illegal states 14 and 15 all return to all-off, 0
+       failures (sim). The seqwalk row at transistor level is not built (pending ``sequencer``).
    * - R9
      - medium
      - CI time of the model bench.

@@ -2,6 +2,7 @@
 # Nagsteer sequencer flow
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}" PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 out="$(mkdir -p "${1:-${SIGNOFF_DIR:-$root/build/flow}}" && cd "${1:-${SIGNOFF_DIR:-$root/build/flow}}" && pwd)"
 lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 results="$out/orfs/results/sky130hd/nagsteer_seq/base"

@@ -2,6 +2,7 @@
 # Nagsteer sequencer bench in Icarus
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 out="${1:-${SIGNOFF_DIR:-$root/build/seq}}"
 netlist="${2:-}"
 cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
