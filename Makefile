@@ -13,7 +13,7 @@ $(PY): requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $(PY)
 
-signoff: $(PY) extracted
+signoff: $(PY) extracted flow
 	signoff run signoff/nagsteer.toml
 
 swcore: $(PY) layout

@@ -1,6 +1,6 @@
 nagsteer power: code ramp 0 ... 255 at 100 MS/s
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/nagsteer_core.spice
+.include ../cells/nagsteer.spice
 .include host.spice
 .param vdd=1.8
 
@@ -20,18 +20,6 @@ xhclk host_clk clk 0 host_clock
 * static pins
 xhpd host_low pd vhost 0 host_logic
 xhten host_low ten vhost 0 host_logic
-xht0 host_low t0 vhost 0 host_logic
-xht1 host_low t1 vhost 0 host_logic
-xht2 host_low t2 vhost 0 host_logic
-xht3 host_low t3 vhost 0 host_logic
-xht4 host_low t4 vhost 0 host_logic
-xht5 host_low t5 vhost 0 host_logic
-xht6 host_low t6 vhost 0 host_logic
-xht7 host_low t7 vhost 0 host_logic
-xht8 host_low t8 vhost 0 host_logic
-xht9 host_low t9 vhost 0 host_logic
-xht10 host_low t10 vhost 0 host_logic
-xht11 host_low t11 vhost 0 host_logic
 
 * code ramp: bit b is a square wave of 2^(b+1) clocks, moving 1 ns after a falling CLK edge
 Vd0 host_d0 0 PULSE(0 {vdd} 20.975n 50p 50p 9.95n 20n)
@@ -52,7 +40,7 @@ xhd6 host_d6 d6 vhost 0 host_logic
 xhd7 host_d7 d7 vhost 0 host_logic
 
 * macro and its loads: 50 ohm || 2 pF to VDD on each side
-xdut vdd vss iref clk pd ten d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 ioutp ioutn nagsteer_core
+xdut vdd vss iref clk pd ten d0 d1 d2 d3 d4 d5 d6 d7 ioutp ioutn nagsteer
 Rlp vdd ioutp 50
 Clp vdd ioutp 2p
 Rln vdd ioutn 50

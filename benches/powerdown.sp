@@ -1,6 +1,6 @@
 nagsteer powerdown: supply current in power-down
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.include ../cells/nagsteer_core.spice
+.include ../cells/nagsteer.spice
 .include host.spice
 .param vdd=1.98
 
@@ -18,21 +18,9 @@ xiref iref vhost 0 host_iref
 Vclk host_clk 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
 xhclk host_clk clk 0 host_clock
 
-* PD high, TEST_EN and T low
+* PD high, TEST_EN low
 xhpd host_high pd vhost 0 host_logic
 xhten host_low ten vhost 0 host_logic
-xht0 host_low t0 vhost 0 host_logic
-xht1 host_low t1 vhost 0 host_logic
-xht2 host_low t2 vhost 0 host_logic
-xht3 host_low t3 vhost 0 host_logic
-xht4 host_low t4 vhost 0 host_logic
-xht5 host_low t5 vhost 0 host_logic
-xht6 host_low t6 vhost 0 host_logic
-xht7 host_low t7 vhost 0 host_logic
-xht8 host_low t8 vhost 0 host_logic
-xht9 host_low t9 vhost 0 host_logic
-xht10 host_low t10 vhost 0 host_logic
-xht11 host_low t11 vhost 0 host_logic
 
 * D ramping as in the power bench
 Vd0 host_d0 0 PULSE(0 {vdd} 20.975n 50p 50p 9.95n 20n)
@@ -53,33 +41,22 @@ xhd6 host_d6 d6 vhost 0 host_logic
 xhd7 host_d7 d7 vhost 0 host_logic
 
 * macro and its loads: 50 ohm || 2 pF to VDD on each side
-xdut vdd vss iref clk pd ten d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 ioutp ioutn nagsteer_core
+xdut vdd vss iref clk pd ten d0 d1 d2 d3 d4 d5 d6 d7 ioutp ioutn nagsteer
 Rlp vdd ioutp 50
 Clp vdd ioutp 2p
 Rln vdd ioutn 50
 Cln vdd ioutn 2p
 
-* sequencer cells clocked in power-down, on the measured VDD and clocked by the CLK pin until the
-* top level exists: the TEST_EN and PD synchronisers, the enable TEST_EN and not PD (static), and
-* the clock gate, its output unloaded
-xsten1 clk ten vdd vss vss vdd vdd ten_meta sky130_fd_sc_hd__dfrtp_1
-xsten2 clk ten_meta vdd vss vss vdd vdd ten_sync sky130_fd_sc_hd__dfrtp_1
-xspd1 clk pd vdd vss vss vdd vdd pd_meta sky130_fd_sc_hd__dfrtp_1
-xspd2 clk pd_meta vdd vss vss vdd vdd pd_sync sky130_fd_sc_hd__dfrtp_1
-xsen pd_sync ten_sync vss vss vdd vdd walk_enable sky130_fd_sc_hd__and2b_1
-xsgate clk walk_enable vss vss vdd vdd walk_clk sky130_fd_sc_hd__dlclkp_1
-
-* start from the power-down operating point with the latches at code 0 and the synchronisers in
-* power-down, so none is left metastable
-.ic v(xdut.xl0.qi)=0 v(xdut.xl0.qbi)={vdd}
-.ic v(xdut.xl1.qi)=0 v(xdut.xl1.qbi)={vdd}
-.ic v(xdut.xl2.qi)=0 v(xdut.xl2.qbi)={vdd}
-.ic v(xdut.xl3.qi)=0 v(xdut.xl3.qbi)={vdd}
-.ic v(xdut.xl4.qi)=0 v(xdut.xl4.qbi)={vdd}
-.ic v(xdut.xl5.qi)=0 v(xdut.xl5.qbi)={vdd}
-.ic v(xdut.xl6.qi)=0 v(xdut.xl6.qbi)={vdd}
-.ic v(xdut.xl7.qi)=0 v(xdut.xl7.qbi)={vdd}
-.ic v(ten_meta)=0 v(ten_sync)=0 v(pd_meta)={vdd} v(pd_sync)={vdd}
+* start from the power-down operating point with the latches at code 0, so none is left
+* metastable; the sequencer is held cleared by PD
+.ic v(xdut.xcore.xl0.qi)=0 v(xdut.xcore.xl0.qbi)={vdd}
+.ic v(xdut.xcore.xl1.qi)=0 v(xdut.xcore.xl1.qbi)={vdd}
+.ic v(xdut.xcore.xl2.qi)=0 v(xdut.xcore.xl2.qbi)={vdd}
+.ic v(xdut.xcore.xl3.qi)=0 v(xdut.xcore.xl3.qbi)={vdd}
+.ic v(xdut.xcore.xl4.qi)=0 v(xdut.xcore.xl4.qbi)={vdd}
+.ic v(xdut.xcore.xl5.qi)=0 v(xdut.xcore.xl5.qbi)={vdd}
+.ic v(xdut.xcore.xl6.qi)=0 v(xdut.xcore.xl6.qbi)={vdd}
+.ic v(xdut.xcore.xl7.qi)=0 v(xdut.xcore.xl7.qbi)={vdd}
 
 * mean supply current over 200 ns once settled
 .save i(vdd)

@@ -9,9 +9,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import glitch, settle, waves  # noqa: E402
+from measure import glitch, linearity, settle, waves  # noqa: E402
 
 USAGE = "usage: python3 doc/plots.py RUN_FOLDER CORNER OUT_FOLDER"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 NAMES = ["clk", "ioutn", "ioutp"] + [f"d{b}" for b in range(8)]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
 
@@ -81,6 +82,71 @@ def plot_settle(path, vdd, out, label):
     print(f"plots: wrote {out}")
 
 
+def plot_linearity(spec, out):
+    """DNL and INL of every mismatch sample at every corner."""
+    fig, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    worst = {"dnl": 0.0, "inl": 0.0}
+    count = 0
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:orange", "tab:red", "tab:green")):
+        folders = sorted((spec / "linearity").glob(f"{corner}_sample_*"))
+        for n, folder in enumerate(folders):
+            w = waves.read_wrdata(folder / "linearity.txt", ["ioutn", "ioutp"])
+            vd = linearity.gray_to_code_order((w["ioutn"] - w["ioutp"])[:256])
+            dnl, inl, _ = linearity.dnl_inl(vd)
+            worst["dnl"] = max(worst["dnl"], float(np.max(np.abs(dnl))))
+            worst["inl"] = max(worst["inl"], float(np.max(np.abs(inl))))
+            label = f"{corner} ({len(folders)} samples)" if n == 0 else None
+            axes[0].plot(np.arange(1, 256), dnl, color=colour, lw=0.4, alpha=0.5, label=label)
+            axes[1].plot(np.arange(256), inl, color=colour, lw=0.4, alpha=0.5)
+            count += 1
+    if count == 0:
+        raise FileNotFoundError(f"{spec / 'linearity'}: no sample folders")
+    for ax, key in zip(axes, ("dnl", "inl")):
+        ax.axhline(0.5, color="k", lw=0.8, ls="--")
+        ax.axhline(-0.5, color="k", lw=0.8, ls="--")
+        ax.set_ylabel(f"{key.upper()} (LSB)")
+        ax.set_title(f"{key.upper()}, worst {worst[key]:.3f} LSB; limit 0.5", fontsize=10)
+        ax.grid(alpha=0.3)
+    axes[0].legend(loc="upper right", fontsize=7, ncol=4)
+    axes[1].set_xlabel("code")
+    fig.suptitle(f"DC linearity, differential, {count} runs, extracted switch core", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+    print(f"plots: wrote {out}")
+
+
+def plot_wakeup(folder, vdd, out, label):
+    """Both codes after PD falls in the CLK low phase, against the awake levels."""
+    f = waves.read_wrdata(folder / "wake_final.txt", ["an", "ap", "bn", "bp"])
+    finals = (float(f["an"][0] - f["ap"][0]), float(f["bn"][0] - f["bp"][0]))
+    lsb = (finals[0] - finals[1]) / 255
+    w = waves.read_wrdata(folder / "wake_low.txt", ["pd", "an", "ap", "bn", "bp"])
+    t, pd, an, ap, bn, bp = waves.unique_times(w["scale"], w["pd"], w["an"], w["ap"], w["bn"], w["bp"])
+    fall = waves.crossings(t, pd, vdd / 2, rising=False)[0]
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for ax, (code, vd, final) in zip(axes, (("255", an - ap, finals[0]), ("0", bn - bp, finals[1]))):
+        x = (t - fall) * 1e9
+        ax.plot(x, vd * 1e3, label="vd")
+        ax.axhline(final * 1e3, color="tab:green", lw=0.8, label="awake level")
+        ax.set_xlim(-10, x[-1])
+        ax.set_title(f"code {code}", fontsize=10)
+        ax.set_xlabel("time from PD falling (ns)")
+        ax.grid(alpha=0.3)
+        inset = ax.inset_axes([0.45, 0.12, 0.5, 0.4])
+        inset.plot(x, (vd - final) / abs(lsb))
+        inset.axhspan(-0.5, 0.5, color="tab:green", alpha=0.2)
+        inset.set_ylim(-3, 3)
+        inset.set_xlim(0, x[-1])
+        inset.tick_params(labelsize=6)
+        inset.set_title("error (LSB)", fontsize=7)
+    axes[0].set_ylabel("differential output (mV)")
+    axes[0].legend(loc="upper right", fontsize=7)
+    fig.suptitle(f"Wake-up, PD falling in the CLK low phase, {label}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+    print(f"plots: wrote {out}")
+
+
 def main(folder, corner, out):
     spec = Path(folder) / "spec"
     out = Path(out)
@@ -88,6 +154,8 @@ def main(folder, corner, out):
     label = f"{corner}, extracted switch core"
     plot_glitch(spec / "glitch" / corner / "glitch.txt", VDD[corner], out / "glitch.png", label)
     plot_settle(spec / "settle" / corner / "settle.txt", VDD[corner], out / "settle.png", label)
+    plot_wakeup(spec / "wakeup" / corner, VDD[corner], out / "wakeup.png", label)
+    plot_linearity(spec, out / "linearity.png")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 """Routed sequencer netlist as SPICE"""
+import os
 import re
 import sys
 
@@ -83,6 +84,10 @@ def main(argv):
     with open(argv[2]) as handle:
         kit = handle.readlines()
     lines, count = convert(verilog, kit)
+
+    # Include the kit's cells here: a deck that instantiates only the sequencer gets none of them
+    # from the simulator's set-up, and a second definition of a cell is ignored
+    lines[1:1] = [f'.include "{os.path.abspath(argv[2])}"']
     with open(argv[3], "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"write_spice: {count} cells into {argv[3]}")

@@ -92,7 +92,8 @@ value for a few nanoseconds, at every corner (wakeup bench, CI run G). Blank the
 
 With TEST_EN high and PD low, the test-mode sequencer forces the twelve switch cells through a
 walk of fourteen states, one state for each rising CLK edge, and then starts the walk again. CLK
-is the tester's clock here, at any rate up to 100 MHz, and D is ignored.
+is the tester's clock here, and D is ignored. The walk steps at any rate up to 100 MHz, but a
+state's level settles to the accuracy the tester needs only after about 45 ns (below).
 
 | state | T[11:0], hex | units on IOUTP | ideal vd |
 |---|---|---|---|
@@ -130,7 +131,48 @@ The sequencer is 95 kit standard cells (sky130_fd_sc_hd) on a 50 x 50 um block, 
 stock OpenROAD flow with no design-rule violation (picture in doc/plots/seq_layout.png). At
 100 MHz with a 5 % derate its worst setup slack is 2.353 ns (ss, 1.60 V, -40 C) and its worst
 hold slack 0.121 ns (ff, 1.95 V, -40 C), over the kit's ss and ff Liberty at -40 and 100 C
-(flow bench). The tester procedure for the weight walk is still pending (signoff/pending).
+(flow bench).
+
+## Tester procedure
+
+The weight walk measures each cell's weight at DC, and from the twelve weights the tester
+reconstructs the whole transfer curve, its DNL and its INL without sweeping 256 codes.
+
+1. Power the macro as in service: VDD, IREF of 20 uA from its own source, 50 ohm to VDD on each
+   output (the 2 pF may be the tester's). Hold PD low and TEST_EN low, and let the bias come up
+   for at least 1 us after the supply.
+2. Set TEST_EN high with CLK low. Pulse CLK once for each state: the walk steps on each rising
+   edge. Leave at least 50 ns between rising edges and read each level over the last 12 ns before the
+   next edge. After a large step the bias returns to its DC point with a time constant of about
+   7 to 10 ns, so a level read too early is off: at ss, 1.62 V, -40 C it was 0.013 LSB from its
+   DC value with 50 ns states, 0.039 LSB with 40 ns states, and up to 0.77 LSB 10 to 15 ns after
+   the edge (seqwalk bench, signoff sim; design notes).
+3. Read the differential output vd = v(IOUTN) - v(IOUTP) in each state, averaging over the
+   tester's own aperture. Record the first 16 states after TEST_EN rises: two all-off states,
+   cells 0 to 11, all-on and all-off again.
+4. Anchor the walk on its levels, not on a count of edges. The lowest level is all-off and the
+   highest, 255 LSB above it, is all-on. The state after all-on is all-off again. The twelve states
+   from the all-off that precedes cell 0 up to all-on are cells 0 to 11 in turn. Reject the walk if
+   a state is missing, if all-on does not follow cell 11, or if any cell's level is below
+   all-off.
+5. Compute, from one walk:
+   - LSB = (v(all-on) - v(all-off)) / 255
+   - w_i = v(cell i) - v(all-off), the weight of cell i
+   - vd'(k) = v(all-off) + the sum of w_i over the cells of code k (bit b of k turns on cell b
+     for b = 0 to 5, cells 6 and 7 for bit 6, cells 8 to 11 for bit 7)
+   - DNL'(k) = (vd'(k) - vd'(k - 1)) / LSB - 1 for k = 1 to 255, and
+     INL'(k) = (vd'(k) - vd'(0)) / LSB - k
+6. Pass the part if |DNL'| and |INL'| are at most 0.4 LSB at every code. The 0.1 LSB guard band
+   below the 0.5 LSB limits is the bound that the walk's reconstruction is specified to
+   (walk_error_lsb at most 0.1 LSB against a full code sweep, under the mismatch run; the figure
+   is 2.1e-5 LSB, CI run G). Also check that the full scale, 255 x LSB across 50 ohm, lies within
+   the tester's gain limit: the design holds it within 2 % of 255 x IREF without mismatch.
+7. Set TEST_EN low to leave test mode. The walk returns to all-off at once, and the macro
+   converts D again from the next rising CLK edge.
+
+On the sequencer's own transistors, with 50 ns tester clocks, every state of the walk lies within
+0.013 LSB of the walk driven from the bench at DC at ss, 1.62 V, -40 C, and PD or a TEST_EN pulse
+mid-walk returns it to all-off (seqwalk bench, signoff sim; every corner in the sign-off run).
 
 ## Layout
 

@@ -393,3 +393,26 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   netlist at tt about 50 s for 230 ns (hand deck, CLK at 100 MHz, PD falling at 20 ns and
   TEST_EN rising at 32 ns). That walk read all-off for five edges, cells 0 to 11, all-on and
   all-off again, sampled 9 ns after each edge.
+
+## Top level and the transistor-level walk
+- **The walk's levels at 100 MHz missed the seqwalk row by twice its limit**: with the
+  sequencer's routed cells clocked at 100 MHz, the mean of vd 6 to 10 ns after each edge was up to
+  0.108 LSB from the bench-driven walk at DC in the first walk (0.131 in the second; seqwalk at tt,
+  signoff sim on a scratch configuration, reltol 1e-4, 10.4 minutes). The error decays by about
+  three times every 10 ns after a large step (all-on, cell 7, the TEST_EN rise): the bias returns
+  VBN and VBC to their DC points with a time constant of about 10 ns, as its budget allows. Fix: the
+  bench clocks the walk as a tester does, one state every 40 ns, and reads each level over the
+  last 10 ns: 0.0027 LSB at tt, but 0.039 LSB at ss_cold, where the error after a large step is
+  three to five times larger and decays with about 7 ns (0.77 LSB 10 to 15 ns after the all-off
+  edge that follows all-on; signoff sim). With 50 ns states read over their last 12.5 ns: 0.013
+  LSB at ss_cold (signoff sim, 5 minutes 27 seconds). The PD and TEST_EN pulses run at 100 MHz in
+  the same record. The tester procedure in the datasheet keeps the 50 ns. The tail is larger in
+  test mode than in service (the settle row's full-scale steps are within 0.5 LSB after 1.71 ns
+  at ss_cold); its cause in the test-mode path of the drivers was not probed.
+- **reltol 1e-4 made the walk's transient three times slower** and was not needed: at 1e-3
+  (signoff's default) the all-off level before TEST_EN rises matches the DC walk's to 4e-5 LSB
+  (seqwalk at tt, the run above with 40 ns clocks, 3 minutes 46 seconds).
+- **The kit's cells of the routed sequencer were missing from the decks**: signoff supplies a kit
+  cell only for an instance in the deck itself, not inside an included netlist ("unknown subckt"
+  on the first powerdown run on the top level). Fix: the generated netlist includes the kit's
+  SPICE library; ngspice ignores the second definition of a cell that the deck also uses.
