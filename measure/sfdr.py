@@ -9,18 +9,29 @@ def step_spectrum(times, amplitudes, record, m_max, tau=0.0):
         X_m = sum_j a_j exp(-i w_m t_j) / (i w_m T),   w_m = 2 pi m / T,  m != 0,
     optionally shaped by the output pole H(w) = 1 / (1 + i w tau). Point samples 32 a clock
     would miss a skew that falls between two samples, so the edge times are used exactly.
+    tau may also give each step its own pole (an output whose time constant follows the code).
     """
+    return np.abs(step_coefficients(times, amplitudes, record, m_max, tau))
+
+
+def step_coefficients(times, amplitudes, record, m_max, tau=0.0, pulse=False):
+    """X_m of step_spectrum, complex. With pulse, each a_j is instead the height of a jump that
+    decays with tau_j: a_j tau_j exp(-i w t_j) / (T (1 + i w tau_j))."""
     times = np.asarray(times, float) % record
     amplitudes = np.asarray(amplitudes, float)
+    taus = np.broadcast_to(np.asarray(tau, float), times.shape)
     m = np.arange(1, m_max + 1)
     w = 2 * np.pi * m / record
     x = np.zeros(m_max + 1, complex)
     chunk = max(1, 4_000_000 // max(1, len(times)))
     for start in range(0, m_max, chunk):
         mm = slice(start, min(m_max, start + chunk))
-        phase = np.exp(-1j * np.outer(w[mm], times))
-        x[start + 1:mm.stop + 1] = phase @ amplitudes / (1j * w[mm] * record) / (1 + 1j * w[mm] * tau)
-    return np.abs(x)
+        phase = np.exp(-1j * np.outer(w[mm], times)) / (1 + 1j * np.outer(w[mm], taus))
+        if pulse:
+            x[start + 1:mm.stop + 1] = phase @ (amplitudes * taus) / record
+        else:
+            x[start + 1:mm.stop + 1] = phase @ amplitudes / (1j * w[mm] * record)
+    return x
 
 
 def sfdr_db(spectrum, fundamental_bin, first_bin=1, last_bin=None):
