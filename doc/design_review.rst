@@ -72,12 +72,14 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - medium
      - CI time of the model bench.
      - model and model_glitch split.
-     - Not built: the model (pending ``model``).
+     - model runs 58 to 64 s a sample at tt with no full-DAC glitch transient; model_glitch runs
+       benches/glitch.sp once (signoff sim, design notes). CI has not run them yet.
    * - R10
      - medium
      - Model timing too coarse for the agreement row.
      - Per-cell rise and fall delays in the model.
-     - measure/tests/test_sfdr.py (unequal rise and fall) passes; the model is not built.
+     - measure/tests/test_model.py (unequal rise and fall move the glitch with its sign);
+       glitch_agreement 0.11 to 0.18 at four corners (model_glitch, signoff sim).
    * - S1
      - high
      - The latches are transparent while CK is high, so a late D bit passes straight to the
@@ -89,7 +91,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - medium
      - SFDR from point samples cannot see skews of a few ps.
      - The spectrum is taken from the exact edge times (measure/sfdr.py).
-     - measure/tests/test_sfdr.py passes; the model that uses it is not built.
+     - measure/tests/test_sfdr.py; the model bench takes its spectrum from the model's event
+       times (model/simulate.py).
    * - C1
      - medium
      - Start-up device at the kit's bin edge (W = 0.42, L = 1): every DC point fell back to

@@ -283,8 +283,8 @@ def figures(p):
     out["spread_rise_ps"] = float(np.ptp(p["rise"])) * 1e12
     out["spread_fall_ps"] = float(np.ptp(p["fall"])) * 1e12
     out["z0_r_mohm"] = 1 / p["conductance"][0] / 1e6
-    out["z0_c_ff"] = p["capacitance"][0] * 1e15
-    out["z0_19mhz_mohm"] = 1 / abs(complex(p["conductance"][0], OMEGA * p["capacitance"][0])) / 1e6
+    out["z0_step_c_ff"] = p["capacitance"][0] * 1e15
+    out["z0_step_19mhz_mohm"] = 1 / abs(complex(p["conductance"][0], OMEGA * p["capacitance"][0])) / 1e6
     out["c_fixed_ff"] = p["c_fixed"] * 1e15
     up, down = coupled_areas(p["charge"])
     out["coupled_up_pvs"] = up * 1e12

@@ -45,8 +45,13 @@ module nagsteer_model (
 
   integer events = 0;
 
-  // Set nominal parameters: ideal weights, equal delays, no output conductance.
+  // Set nominal parameters (ideal weights, equal delays, no output conductance, no charge),
+  // then read the characterised ones if a file is given.
   initial begin
+    string path, key;
+    integer file, count, index;
+    real value, a, b, c, e, f, qpr, qnr, qpf, qnf;
+    bit seen [CELLS];
     for (int i = 0; i < CELLS; i++) begin
       current[i]     = 20.0e-6 * units_of(i);
       rise_ps[i]     = 650.0;
@@ -58,14 +63,6 @@ module nagsteer_model (
       charge_p_fall[i] = 0.0;
       charge_n_fall[i] = 0.0;
     end
-  end
-
-  // Read the characterised parameters, if a file is given.
-  initial begin
-    string path, key;
-    integer file, count, index;
-    real value, a, b, c, e, f, qpr, qnr, qpf, qnf;
-    bit seen [CELLS];
     if ($value$plusargs("params=%s", path)) begin
       file = $fopen(path, "r");
       if (file == 0) $fatal(1, "nagsteer_model: cannot open %s", path);

@@ -157,6 +157,19 @@ def test_good_parameter_file_runs(tmp_path, binary):
 
 
 @needs_icarus
+@needs_icarus
+def test_no_parameter_file_gives_the_nominal_model(tmp_path, binary):
+    """Ideal weights and equal 650 ps delays: code 128 sits 128 mV below VDD on IOUTP and the glitch
+    is the single pole's alone."""
+    _, samples = simulate.run_model(tmp_path, binary, None, [0, 0, 128], "nominal", samples=True, sample_ps=50)
+    data = simulate.read_columns(samples, 3)
+    assert data[-1, 1] == pytest.approx(VDD - 0.128, abs=1e-9)
+    assert data[-1, 2] == pytest.approx(VDD - 0.127, abs=1e-9)
+    events = simulate.read_columns(tmp_path / "nominal.events", 7)
+    assert events[:, 0] == pytest.approx([20650.0])
+
+
+@needs_icarus
 def test_missing_parameter_file_fails(tmp_path, binary):
     with pytest.raises(RuntimeError):
         simulate.model_glitch(tmp_path, binary, tmp_path / "absent.params")

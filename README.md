@@ -18,8 +18,10 @@ headline is a major-carry glitch of at most 3 pV.s.
 
 The switch core is drawn in Magic (layout/nagsteer_swcore.tcl, 149 x 194 um) and every whole-DAC
 bench runs on its extraction; the bias, array, latches and clock buffer are hand-written SPICE.
-The real-number model, the test sequencer and the top level are not built yet; they stand in
-signoff/pending.
+The real-number SystemVerilog model (model/) takes its parameters from the transistors at each
+corner and sample: each cell's weight from the test-mode walk, its rise and fall delay and switch
+charge from a short carry transient, and its output impedance from .ac. The test sequencer and
+the top level are not built yet; they stand in signoff/pending.
 
 ![switch core layout](doc/plots/layout.png)
 
@@ -38,7 +40,9 @@ smallest headroom margin is 101.3 mV (ss_hot), both without trim.
 signoff/swcore.toml, the drawn core alone, ends SIGNOFF PASS: zero DRC errors in KLayout and
 Magic, LVS match, and the spread of its cells' switching times within 3 ps at every corner.
 signoff/nagsteer.toml ends SIGNOFF OPEN: every row is met at every corner except the model's two,
-SFDR and glitch agreement, which wait for the real-number model (signoff/pending).
+SFDR and glitch agreement, which wait for the real-number model (signoff/pending). The model's
+rows have since been run with `signoff sim` only, one bench and corner at a time (design notes);
+no CI run has judged them yet.
 
 CI run G took 4836 s (81 minutes) on this machine's 8 cores, against the 40 minutes aimed at. The
 120 linearity runs take most of it (30420 core-seconds, 134 to 456 s each with eight in
@@ -87,6 +91,7 @@ After a run, the results page and plots come from its folder:
 | layout/ | nagsteer_swcore.tcl (the core's layout script), merge_fingers.py, plot.py |
 | benches/ | ngspice decks: glitch, settle, linearity, wakeup, power, powerdown (locked rows); skew, latch, dtiming, startup, fullscale, margin (project rows); cin, zout (design benches); swspread (the core alone); host.spice (the host's pin drivers) |
 | measure/ | the posts that turn waveforms into figures, with known-answer tests in measure/tests |
+| model/ | nagsteer_model.sv (the real-number model) and its bench on Icarus; characterise.py (the transistor deck of its parameters), run.py and glitch.py (the commands of the model and model_glitch benches) |
 | signoff/ | nagsteer.limits.toml and swcore.limits.toml (the locked rows and corners, never edited), nagsteer.toml and swcore.toml (cells, benches, project rows, planted faults), pending |
 | tests/cases/ | the planted faults, each a patch that says it is a deliberate test bug |
 | doc/ | datasheet.md, results.md (generated), design_review.rst, notes.md (design failures, cause and fix), plots/ and the scripts that make them |

@@ -93,6 +93,45 @@ value for a few nanoseconds, at every corner (wakeup bench, CI run G). Blank the
 Not built yet: the sequencer and the tester procedure come with it (signoff/pending). The switch
 core already takes T[11:0] and TEST_EN: with TEST_EN high, cell k goes to IOUTP when Tk is high.
 
+## Real-number model
+
+model/nagsteer_model.sv is a real-number SystemVerilog model of the macro for system simulation
+and for records too long for the transistors, such as the SFDR tone. It runs on Icarus
+(`iverilog -g2012`). Its ports follow the pins:
+
+| port | type | function |
+|---|---|---|
+| clk, pd, test_en, d[7:0] | logic, input | as the pins CLK, PD, TEST_EN and D |
+| t[11:0] | logic, input | test-mode state of cells 0 to 11, high to IOUTP (the sequencer's output) |
+| ioutp, ioutn | real, output | single-ended output voltages in volts, each on 50 ohm and 2 pF to VDD |
+
+The latches are transparent while clk is high and closed while pd is high. Each cell moves its
+rise or fall delay after its latch (or its t bit in test mode) changes, and pd opens every
+switch at once. Each output follows
+
+    G = 1 / 50 ohm + sum of the on cells' conductance
+    C = 2 pF + c_fixed + sum of the on cells' capacitance
+    v = VDD - I / G, approached with tau = C / G
+
+where I is the sum of the on cells' currents. A cell that switches also draws its switch pair's
+charge through the switches' capacitances, which steps each output by -q / C. The single-ended
+bow of the transfer, INL = R_L 2^(2N) / (4 Z0), follows from the cells' conductance.
+
+Give the parameters with `+params=FILE`: lines `vdd`, `r_load`, `c_load` and `c_fixed` with one
+number each, and one line a cell:
+
+    cell K current_A rise_ps fall_ps conductance_S capacitance_F qp_rise_C qn_rise_C qp_fall_C qn_fall_C
+
+Without a file the model has ideal weights (20 uA a unit), 650 ps delays, no output conductance
+and no switch charge. A garbled or incomplete file stops the simulation. `+events=FILE` writes
+each switch event (time, both settled levels, time constants and charge steps), from which the
+spectrum is taken exactly.
+
+The model and model_glitch benches write this file from the transistors at their corner and
+sample (model/characterise.py): weights from the test-mode walk, delays and charges from a 127 ->
+128 -> 127 transient through clkgen, the latches and the extracted core, and each cell's
+conductance and capacitance from .ac at IOUTP at mid-scale.
+
 ## Layout
 
 The switch core measures 149 x 194 um, 28924 um2 (signoff's area figure, CI run G; picture in doc/plots/layout.png, from layout/plot.py). Its ports:

@@ -364,3 +364,31 @@ the bias as committed). Every row holds at every crossing.
 | glitch (pV.s, <= 3) | 0.759 | 0.563 | 0.727 | 0.858 | 0.619 |
 
 `make crossings` runs the same benches at the same crossings into build/crossings.
+
+## Real-number model (model/, benches model and model_glitch)
+- **Z0 from the switch probes was noise under mismatch** (model, tt, sample 2, first cut): the
+  probes' conductances at 10 Hz came out between -2.9e-6 and 7.2e-6 S, of either sign, against
+  the 2.2e-9 S of a unit. Cause: each probe copy draws its own mismatch, so its small-signal
+  current no longer cancels against the real switch's tail movement. Fix: Z0 from the real
+  devices alone. A sense source carries the current into IOUTP, and each bit's admittance is that
+  at code 127 less that with the bit cleared (one .ac each, at mid-scale). The probes stay for
+  the transient, where only their large-signal current is used.
+- **The model read vdd as 0 V and ran on** (measure/tests/test_model.py, first run): Icarus 13
+  compares strings in `if` but not in `case`, printed "VVP ERROR" for each key and exited 0.
+  Fix: an if chain, and the runner fails on any "error" or "fatal" in the simulator's log.
+  Icarus also refused unpacked array parameters (functions stand in for them) and the names
+  `cell` and `before`, keywords of the language.
+- **Pure delays gave the model half the extracted glitch** (model_glitch, tt): 0.425 and -0.184
+  pV.s against 0.654 and -0.388 on the transistors (agreement 0.458). The charge that each switch
+  pair draws through its capacitances, read from the probes' terminal less channel current after
+  each edge, puts +-0.122 pV.s on vd at the carry. With it as a jump of q / C on each output at
+  the switch event the model gives 0.584 and -0.348 pV.s (agreement 0.140). The last 0.07 pV.s
+  is not placed; the t_lat of the two runs differs by 23 ps, worth 2 mV x 23 ps = 0.05 pV.s.
+- **Cell delay spread 21.6 ps against the 5 ps budget of the sfdr row** (model, tt): cell 2 lags
+  cell 1 by 21.6 ps rising and 22.0 ps falling, the small-cell lag that the skew bench shows too.
+  The budget is missed, but the model's SFDR at tt is 65.01 and 64.99 dBc (samples 1 and 2)
+  against 64.99 dBc for an ideal 8-bit quantiser on the same tone: at 1 to 4 LSB the spread is
+  below what the quantisation shows. Not mended.
+- **Run time** (one core each, two runs sharing the machine): model 58 s a sample at tt (12 s
+  deck load, walk 9 s, eight .ac and the 20 ns transient 28 s, Icarus and the spectrum 9 s);
+  model_glitch 133 s at tt, most of it benches/glitch.sp.
