@@ -9,7 +9,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import glitch, settle, waves  # noqa: E402
+from measure import glitch, settle, sfdr, waves  # noqa: E402
+from model import simulate  # noqa: E402
 
 USAGE = "usage: python3 doc/plots.py RUN_FOLDER CORNER OUT_FOLDER"
 NAMES = ["clk", "ioutn", "ioutp"] + [f"d{b}" for b in range(8)]
@@ -81,6 +82,29 @@ def plot_settle(path, vdd, out, label):
     print(f"plots: wrote {out}")
 
 
+def plot_spectrum(events_path, out, label):
+    """The model's tone spectrum, in dB against the fundamental, from its exact event times."""
+    events = simulate.read_columns(events_path, 7)
+    record = simulate.RECORD_CLOCKS * simulate.PERIOD
+    times, steps, jumps, taus = simulate.event_steps(events, simulate.LEAD_CLOCKS * simulate.PERIOD, record)
+    half = simulate.RECORD_CLOCKS // 2
+    x = np.abs(sfdr.step_coefficients(times, steps, record, half, taus)
+               + sfdr.step_coefficients(times, jumps, record, half, taus, pulse=True))
+    level = 20 * np.log10(np.maximum(x[1:], 1e-30) / x[simulate.TONE_BIN])
+    value, spur = sfdr.sfdr_db(x, simulate.TONE_BIN)
+    fig, ax = plt.subplots(figsize=(8, 3.2))
+    ax.plot(np.arange(1, half + 1) / record / 1e6, level, lw=0.6)
+    ax.axhline(-value, color="C3", lw=0.8, ls="--", label=f"SFDR {value:.1f} dBc (bin {spur})")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("dB against the tone")
+    ax.set_ylim(-120, 5)
+    ax.set_title(f"model spectrum, bin 389 of 2048 at 100 MS/s ({label})", fontsize=9)
+    ax.legend(fontsize=8, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+    print(f"plots: wrote {out}")
+
+
 def main(folder, corner, out):
     spec = Path(folder) / "spec"
     out = Path(out)
@@ -88,6 +112,9 @@ def main(folder, corner, out):
     label = f"{corner}, extracted switch core"
     plot_glitch(spec / "glitch" / corner / "glitch.txt", VDD[corner], out / "glitch.png", label)
     plot_settle(spec / "settle" / corner / "settle.txt", VDD[corner], out / "settle.png", label)
+    events = spec / "model" / f"{corner}_sample_1" / "tone.events"
+    if events.exists():
+        plot_spectrum(events, out / "model_spectrum.png", f"{corner}, sample 1")
 
 
 if __name__ == "__main__":
