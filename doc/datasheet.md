@@ -86,7 +86,8 @@ value for a few nanoseconds, at every corner (wakeup bench, CI run G). Blank the
 | power, code ramp, tt | <= 24 mW | 10.82 mW | power, CI run G |
 | power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run G |
 | unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run G |
-| SFDR, 19 MHz tone | >= 48 dBc | not built | model (pending) |
+| SFDR, 19 MHz tone | >= 48 dBc | 64.92 dBc at worst of 30 samples at tt, 61.32 dBc at ss_cold (ss_hot and ff_hot not run), model | model, signoff sim |
+| model glitch against the extracted core | <= 1 (agreement) | 0.11 to 0.18 over four corners; model 0.51 to 0.81 pV.s, extracted 0.59 to 0.87 pV.s | model_glitch, signoff sim |
 
 ## Test mode
 
@@ -126,6 +127,12 @@ Without a file the model has ideal weights (20 uA a unit), 650 ps delays, no out
 and no switch charge. A garbled or incomplete file stops the simulation. `+events=FILE` writes
 each switch event (time, both settled levels, time constants and charge steps), from which the
 spectrum is taken exactly.
+
+![model spectrum, tt](plots/model_spectrum.png)
+
+The spectrum above is that of the model bench at tt, sample 1: the largest spur, 65.0 dBc down at
+bin 7, is that of an ideal 8-bit quantiser on the same tone (64.99 dBc), so the measured weights,
+delays and output impedance add little to it at tt.
 
 The model and model_glitch benches write this file from the transistors at their corner and
 sample (model/characterise.py): weights from the test-mode walk, delays and charges from a 127 ->

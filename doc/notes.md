@@ -388,7 +388,11 @@ the bias as committed). Every row holds at every crossing.
   cell 1 by 21.6 ps rising and 22.0 ps falling, the small-cell lag that the skew bench shows too.
   The budget is missed, but the model's SFDR at tt is 65.01 and 64.99 dBc (samples 1 and 2)
   against 64.99 dBc for an ideal 8-bit quantiser on the same tone: at 1 to 4 LSB the spread is
-  below what the quantisation shows. Not mended.
+  below what the quantisation shows. Not mended. At ss_cold the worst of 30 samples (sample 18)
+  gives 61.32 dBc, its spur the second harmonic (bin 778): there the bit-7 cells fall 1 to 41 ps
+  after they rise (C8 956 and 990 ps, C11 965 and 1006 ps), an even-order error, against 65.0
+  dBc at sample 1 with the same spread. The row holds with 13 dB to spare.
 - **Run time** (one core each, two runs sharing the machine): model 58 s a sample at tt (12 s
-  deck load, walk 9 s, eight .ac and the 20 ns transient 28 s, Icarus and the spectrum 9 s);
-  model_glitch 133 s at tt, most of it benches/glitch.sp.
+  deck load, walk 9 s, eight .ac and the 20 ns transient 28 s, Icarus and the spectrum 9 s,
+  from the files' times in the run folder) and 57 s at ss_cold; 30 samples took 12 min 35 s at
+  tt and 15 min 56 s at ss_cold on two cores. model_glitch 126 s at tt, most of it benches/glitch.sp (signoff sim, tt).
