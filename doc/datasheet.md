@@ -86,7 +86,8 @@ value for a few nanoseconds, at every corner (wakeup bench, CI run G). Blank the
 | power, code ramp, tt | <= 24 mW | 10.82 mW | power, CI run G |
 | power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run G |
 | unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run G |
-| SFDR, 19 MHz tone | >= 48 dBc | not built | model (pending) |
+| SFDR, 19 MHz tone | >= 48 dBc | 64.92 dBc at worst of 30 samples at tt, 61.32 dBc at ss_cold (ss_hot and ff_hot not run), model | model, signoff sim |
+| model glitch against the extracted core | <= 1 (agreement) | 0.11 to 0.18 over four corners; model 0.51 to 0.81 pV.s, extracted 0.59 to 0.87 pV.s | model_glitch, signoff sim |
 
 ## Test mode
 
@@ -173,6 +174,51 @@ reconstructs the whole transfer curve, its DNL and its INL without sweeping 256 
 On the sequencer's own transistors, with 50 ns tester clocks, every state of the walk lies within
 0.013 LSB of the walk driven from the bench at DC at ss, 1.62 V, -40 C, and PD or a TEST_EN pulse
 mid-walk returns it to all-off (seqwalk bench, signoff sim; every corner in the sign-off run).
+
+## Real-number model
+
+model/nagsteer_model.sv is a real-number SystemVerilog model of the macro for system simulation
+and for records too long for the transistors, such as the SFDR tone. It runs on Icarus
+(`iverilog -g2012`). Its ports follow the pins:
+
+| port | type | function |
+|---|---|---|
+| clk, pd, test_en, d[7:0] | logic, input | as the pins CLK, PD, TEST_EN and D |
+| t[11:0] | logic, input | test-mode state of cells 0 to 11, high to IOUTP (the sequencer's output) |
+| ioutp, ioutn | real, output | single-ended output voltages in volts, each on 50 ohm and 2 pF to VDD |
+
+The latches are transparent while clk is high and closed while pd is high. Each cell moves its
+rise or fall delay after its latch (or its t bit in test mode) changes, and pd opens every
+switch at once. Each output follows
+
+    G = 1 / 50 ohm + sum of the on cells' conductance
+    C = 2 pF + c_fixed + sum of the on cells' capacitance
+    v = VDD - I / G, approached with tau = C / G
+
+where I is the sum of the on cells' currents. A cell that switches also draws its switch pair's
+charge through the switches' capacitances, which steps each output by -q / C. The single-ended
+bow of the transfer, INL = R_L 2^(2N) / (4 Z0), follows from the cells' conductance.
+
+Give the parameters with `+params=FILE`: lines `vdd`, `r_load`, `c_load` and `c_fixed` with one
+number each, and one line a cell:
+
+    cell K current_A rise_ps fall_ps conductance_S capacitance_F qp_rise_C qn_rise_C qp_fall_C qn_fall_C
+
+Without a file the model has ideal weights (20 uA a unit), 650 ps delays, no output conductance
+and no switch charge. A garbled or incomplete file stops the simulation. `+events=FILE` writes
+each switch event (time, both settled levels, time constants and charge steps), from which the
+spectrum is taken exactly.
+
+![model spectrum, tt](plots/model_spectrum.png)
+
+The spectrum above is that of the model bench at tt, sample 1: the largest spur, 65.0 dBc down at
+bin 7, is that of an ideal 8-bit quantiser on the same tone (64.99 dBc), so the measured weights,
+delays and output impedance add little to it at tt.
+
+The model and model_glitch benches write this file from the transistors at their corner and
+sample (model/characterise.py): weights from the test-mode walk, delays and charges from a 127 ->
+128 -> 127 transient through clkgen, the latches and the extracted core, and each cell's
+conductance and capacitance from .ac at IOUTP at mid-scale.
 
 ## Layout
 

@@ -416,3 +416,34 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   cell only for an instance in the deck itself, not inside an included netlist ("unknown subckt"
   on the first powerdown run on the top level). Fix: the generated netlist includes the kit's
   SPICE library; ngspice ignores the second definition of a cell that the deck also uses.
+## Real-number model (model/, benches model and model_glitch)
+- **Z0 from the switch probes was noise under mismatch** (model, tt, sample 2, first cut): the
+  probes' conductances at 10 Hz came out between -2.9e-6 and 7.2e-6 S, of either sign, against
+  the 2.2e-9 S of a unit. Cause: each probe copy draws its own mismatch, so its small-signal
+  current no longer cancels against the real switch's tail movement. Fix: Z0 from the real
+  devices alone. A sense source carries the current into IOUTP, and each bit's admittance is that
+  at code 127 less that with the bit cleared (one .ac each, at mid-scale). The probes stay for
+  the transient, where only their large-signal current is used.
+- **The model read vdd as 0 V and ran on** (measure/tests/test_model.py, first run): Icarus 13
+  compares strings in `if` but not in `case`, printed "VVP ERROR" for each key and exited 0.
+  Fix: an if chain, and the runner fails on any "error" or "fatal" in the simulator's log.
+  Icarus also refused unpacked array parameters (functions stand in for them) and the names
+  `cell` and `before`, keywords of the language.
+- **Pure delays gave the model half the extracted glitch** (model_glitch, tt): 0.425 and -0.184
+  pV.s against 0.654 and -0.388 on the transistors (agreement 0.458). The charge that each switch
+  pair draws through its capacitances, read from the probes' terminal less channel current after
+  each edge, puts +-0.122 pV.s on vd at the carry. With it as a jump of q / C on each output at
+  the switch event the model gives 0.584 and -0.348 pV.s (agreement 0.140). The last 0.07 pV.s
+  is not placed; the t_lat of the two runs differs by 23 ps, worth 2 mV x 23 ps = 0.05 pV.s.
+- **Cell delay spread 21.6 ps against the 5 ps budget of the sfdr row** (model, tt): cell 2 lags
+  cell 1 by 21.6 ps rising and 22.0 ps falling, the small-cell lag that the skew bench shows too.
+  The budget is missed, but the model's SFDR at tt is 65.01 and 64.99 dBc (samples 1 and 2)
+  against 64.99 dBc for an ideal 8-bit quantiser on the same tone: at 1 to 4 LSB the spread is
+  below what the quantisation shows. Not mended. At ss_cold the worst of 30 samples (sample 18)
+  gives 61.32 dBc, its spur the second harmonic (bin 778): there the bit-7 cells fall 1 to 41 ps
+  after they rise (C8 956 and 990 ps, C11 965 and 1006 ps), an even-order error, against 65.0
+  dBc at sample 1 with the same spread. The row holds with 13 dB to spare.
+- **Run time** (one core each, two runs sharing the machine): model 58 s a sample at tt (12 s
+  deck load, walk 9 s, eight .ac and the 20 ns transient 28 s, Icarus and the spectrum 9 s,
+  from the files' times in the run folder) and 57 s at ss_cold; 30 samples took 12 min 35 s at
+  tt and 15 min 56 s at ss_cold on two cores. model_glitch 126 s at tt, most of it benches/glitch.sp (signoff sim, tt).
