@@ -4,10 +4,9 @@ nagsteer linearity: DC transfer and weight walk
 .include host.spice
 .param vdd=1.8
 
-* Speed aids. Newton falls back to dynamic gmin stepping at most codes: gmin 1e-11 S across each
-* junction (ten times the default) shortens each fallback; itl2 = 20 and noopiter give up the
-* doomed direct tries sooner (36 % fewer iterations, levels within 3e-7 LSB; ss_cold, sample 1,
-* 64 codes and the walk)
+* Speed aids for the points that still fall back to gmin stepping: gmin 1e-11 S across each
+* junction (ten times the default) shortens each fallback; itl2 = 20 and noopiter give up a
+* failing point sooner
 .option gmin=1e-11 itl2=20 noopiter
 
 * supplies
@@ -85,6 +84,15 @@ Rln vdd ioutn 50
 Cln vdd ioutn 2p
 
 .control
+* Step each point from the one before. The kit is read under signoff's ngbehavior=hsa, and in
+* that mode ngspice solves every .dc point from scratch (a full operating point, so gmin stepping
+* at 267 of 270 points; ss_cold, sample 1). A blank circuit read after dropping hs sets the flag
+* back for the sweep; the netlist, as read, is unchanged.
+set ngbehavior=a
+circbyline * continuation
+circbyline .end
+remcirc
+
 shell rm -f linearity.txt
 set appendwrite
 set wr_singlescale
