@@ -252,6 +252,35 @@ match, each with the change that cleared it:
   start at row 2 were tied to a rail outside their own span. LVS does not see metal with no
   device; the extraction listed them as nets with capacitors only. Fix: each filler ties to the
   rail at its foot where no slice group lies below.
+- **Every DC point was solved from scratch: the cause of C1.** signoff's .spiceinit sets
+  `ngbehavior=hsa`, and in HSPICE mode the .dc sweep of ngspice-45 runs a full operating point at
+  each step, from the junction defaults rather than from the step before. With `noopiter` that is
+  gmin stepping at every step whatever the circuit. Shown on a two-resistor divider with the deck's
+  options: it fell back at each of 4 points (92 iterations), and at none with `noopiter` removed
+  (12) or with hs cleared (9). The linearity deck with bias, latches, clkgen and array all ideal
+  fell back at 4 of 4 points at one repeated code, with the extraction or the schematic as the
+  core alike (ss_cold, sample 1, ngspice on a copy of the run folder with signoff's .spiceinit).
+  Every earlier probe of this section (tolerances, iteration limits, Sparse, the bin edge, device
+  order, the repeated code) ran in that mode, where a repeated code is a cold start too; what
+  they changed was how fast a cold start converges. Fix: the deck clears hs once the netlist is
+  read (`set ngbehavior=a`, a blank circuit read with circbyline, `remcirc`), so each point steps
+  from the one before. The netlist keeps its HSPICE-mode reading. Before and after (linearity,
+  signoff sim, samples 1 and 2, two runs sharing two cores, the machine shared with other runs):
+
+  | corner | before: s (fallbacks) | after: s (fallbacks) | largest level change, LSB |
+  |---|---|---|---|
+  | ss_cold | 335, 309 (267, 270) | 58, 79 (28, 48) | 4.9e-5, 1.7e-5 |
+  | tt | 238, 177 (270, 270) | 65, 32 (34, 7) | 5.2e-5, 7.6e-5 |
+  | ss_hot | 103, 201 (270, 270) | 23, 25 (6, 6) | 3.4e-5, 8.3e-5 |
+  | ff_hot | 304, 330 (270, 270) | 29, 30 (6, 6) | 6.6e-5, 7.2e-5 |
+
+  In all, 1997 s before and 341 s after. Over these eight runs DNL moved by at most 3.5e-5 LSB,
+  INL by 2.7e-7 and the walk error by 7.1e-5. These changes sit within Newton's tolerance, and no
+  row moved near its limit.
+- **The fallbacks left come from the bias.** With the bias as ideal sources, a sweep holding
+  code 0 at four points needed no fallback, and with the real bias it needed two (ss_cold,
+  sample 1, hs cleared, copy of the run folder). Not pursued. The start-up device note above and
+  the bin-edge trap in the shared signoff notes were measured in HSPICE mode as well.
 
 ## nagsteer_bias, review repairs
 - **Full scale 3 to 7 % low** (review C8; fullscale bench, signoff sim: -6.8 % ss_cold, -4.5 %
