@@ -275,11 +275,11 @@ match, each with the change that cleared it:
   | ff_hot | 304, 330 (270, 270) | 29, 30 (6, 6) | 6.6e-5, 7.2e-5 |
 
   In all, 1997 s before and 341 s after. Over these eight runs DNL moved by at most 3.5e-5 LSB,
-  INL by 2.7e-7 and the walk error by 7.1e-5. These changes sit within Newton's tolerance, and no
+  INL by 1.1e-7 and the walk error by 7.1e-5. These changes sit within Newton's tolerance, and no
   row moved near its limit.
 - **The fallbacks left come from the bias.** With the bias as ideal sources, a sweep holding
-  code 0 at four points needed no fallback, and with the real bias it needed two (ss_cold,
-  sample 1, hs cleared, copy of the run folder). Not pursued. The start-up device note above and
+  code 0 at four points fell back only at its first, cold point; with the real bias it fell back
+  at one of the repeated points as well (ss_cold, sample 1, hs cleared, copy of the run folder). Not pursued. The start-up device note above and
   the bin-edge trap in the shared signoff notes were measured in HSPICE mode as well.
 
 ## nagsteer_bias, review repairs
