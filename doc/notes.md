@@ -277,6 +277,9 @@ match, each with the change that cleared it:
   In all, 1997 s before and 341 s after. Over these eight runs DNL moved by at most 3.5e-5 LSB,
   INL by 1.1e-7 and the walk error by 7.1e-5. These changes sit within Newton's tolerance, and no
   row moved near its limit.
+  Samples 1 to 12 at ss_cold after the change took 42 to 104 s each, with 13 to 50 fallbacks, none
+  failed. Worst DNL was 0.212 LSB, INL 0.132 and walk 3.4e-4 (sample 11 for DNL and INL,
+  sample 10 for walk; signoff sim, two at a time, 8 minutes in all).
 - **The fallbacks left come from the bias.** With the bias as ideal sources, a sweep holding
   code 0 at four points fell back only at its first, cold point; with the real bias it fell back
   at one of the repeated points as well (ss_cold, sample 1, hs cleared, copy of the run folder). Not pursued. The start-up device note above and
