@@ -58,6 +58,12 @@ Cln vdd ioutn 2p
 
 .option gmin=1e-11 itl2=20 noopiter
 .control
+* Step each walk point from the one before, as the linearity deck does: a blank circuit read
+* after dropping signoff's hs mode clears it for the sweep.
+set ngbehavior=a
+circbyline * continuation
+circbyline .end
+remcirc
 set wr_singlescale
 dc vwk 0 13 1
 wrdata seqwalk_ref.txt v(ioutn) v(ioutp)

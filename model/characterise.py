@@ -96,7 +96,11 @@ def deck(header, netlist, vdd):
                       f"Ep{side}{k}s p{side}{k}_s 0 xdut.c{k} 0 1",
                       f"xp{side}{k} p{side}{k}_d p{side}{k}_g p{side}{k}_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 "
                       f"ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 m={SWITCH_COUNT[k]}"]
-    control = [".control", "set wr_singlescale",
+    control = [".control",
+               "* step each walk point from the one before, as the linearity deck does: a blank circuit",
+               "* read after dropping signoff's hs mode clears it for the sweep",
+               "set ngbehavior=a", "circbyline * continuation", "circbyline .end", "remcirc",
+               "set wr_singlescale",
                "* walk; the DC speed aids of the linearity deck for it alone",
                "option gmin=1e-11 itl2=20 noopiter",
                "dc vwk 0 13 1",
