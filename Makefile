@@ -26,6 +26,7 @@ pytest: $(PY)
 # SPICE into build/flow/nagsteer_seq.spice for the top level
 seq:
 	bash tb/run.sh build/seq
+	@grep -q "^seq_failures = 0$$" build/seq/sim.log && grep -q "^reset_unknown = 0$$" build/seq/sim.log
 
 flow:
 	bash flow/run.sh build/flow

@@ -8,11 +8,9 @@ netlist="${2:-}"
 cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 mkdir -p "$out"
 
-# Take the real-number model where it is built in, else the ideal output stage
+# Take the real-number model, or one given in NAGSTEER_MODEL
 model="${NAGSTEER_MODEL:-$root/model/nagsteer_model.sv}"
-if [ ! -f "$model" ]; then
-  model="$root/tb/nagsteer_ideal_dac.sv"
-fi
+test -f "$model" || { echo "seq: no output model at $model" >&2; exit 1; }
 echo "seq: output stage from ${model#"$root"/}"
 
 # Compile the RTL, or a routed netlist given as the second argument, with the kit's cell models
@@ -27,6 +25,7 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o "$out/seq.vvp" \
   "$root/tb/nagsteer_seq_tb.sv" "$model" "${design[@]}" > "$out/compile.log" 2>&1 || {
   cat "$out/compile.log"; exit 1; }
 
-# Run the bench, which exits non-zero on any failure
+# Run the bench; it reports its failures as figures, and a run that prints none has failed
 cd "$out"
 vvp -n seq.vvp | tee sim.log
+grep -q "^seq_failures = [0-9]*$" sim.log || { echo "seq: the bench gave no figures" >&2; exit 1; }

@@ -11,7 +11,7 @@ headline is a major-carry glitch of at most 3 pV.s.
    CLK ──► clkgen ──CK──► latch 0 … latch 7 ──Q, QB──► swcore: 12 dual-rail drivers ──► IOUTP
    PD ───► (gates CLK at its first gate)                       12 switch pairs       ──► IOUTN
    D[7:0] ───────────────► latches                             DCC replica loads   (50 ohm || 2 pF
-   TEST_EN, T[11:0] (from the bench until the sequencer exists) ─►    ▲ C0…C11  ▲ PDS   to VDD each)
+   TEST_EN, PD ─► sequencer ──T[11:0]──────────────────────────►    ▲ C0…C11  ▲ PDS   to VDD each)
    IREF, PD ─► bias ──VBN, VBC──► array: 255 cascoded units, 16 x 16 common centroid
                 └── PDS (PD, its fall delayed until the boost legs are up) ──► swcore
 ```
@@ -99,7 +99,7 @@ After a run, the results page and plots come from its folder:
 | model/ | nagsteer_model.sv (the real-number model) and its bench on Icarus; characterise.py (the transistor deck of its parameters), run.py and glitch.py (the commands of the model and model_glitch benches) |
 | signoff/ | nagsteer.limits.toml and swcore.limits.toml (the locked rows and corners, never edited), nagsteer.toml and swcore.toml (cells, benches, project rows, planted faults), pending |
 | rtl/ | nagsteer_seq.sv, the test-mode sequencer |
-| tb/ | the sequencer's self-checking bench, its runner, and an ideal output stage used until the real-number model is in model/ |
+| tb/ | the sequencer's self-checking bench around the real-number model, and its runner |
 | flow/ | the sequencer's ORFS configuration and constraints, its run script, the routed checks and timing, and write_spice.py |
 | tests/cases/ | the planted faults, each a patch that says it is a deliberate test bug |
 | doc/ | datasheet.md, results.md (generated), design_review.rst, notes.md (design failures, cause and fix), plots/ and the scripts that make them |

@@ -448,6 +448,7 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   cell only for an instance in the deck itself, not inside an included netlist ("unknown subckt"
   on the first powerdown run on the top level). Fix: the generated netlist includes the kit's
   SPICE library; ngspice ignores the second definition of a cell that the deck also uses.
+
 ## Real-number model (model/, benches model and model_glitch)
 - **Z0 from the switch probes was noise under mismatch** (model, tt, sample 2, first cut): the
   probes' conductances at 10 Hz came out between -2.9e-6 and 7.2e-6 S, of either sign, against
@@ -474,7 +475,10 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   below what the quantisation shows. Not mended. At ss_cold the worst of 30 samples (sample 18)
   gives 61.32 dBc, its spur the second harmonic (bin 778): there the bit-7 cells fall 1 to 41 ps
   after they rise (C8 956 and 990 ps, C11 965 and 1006 ps), an even-order error, against 65.0
-  dBc at sample 1 with the same spread. The row holds with 13 dB to spare.
+  dBc at sample 1 with the same spread. The row holds with 13 dB to spare. The delays are read
+  from the probe copies, and under mismatch each probe draws its own threshold, which moves the
+  centroid of its current as it moved Z0 above: how much of the 41 ps is the probes and how much
+  the switches was not separated, so the sampled delays may make the SFDR pessimistic.
 - **Run time** (one core each, two runs sharing the machine): model 58 s a sample at tt (12 s
   deck load, walk 9 s, eight .ac and the 20 ns transient 28 s, Icarus and the spectrum 9 s,
   from the files' times in the run folder) and 57 s at ss_cold; 30 samples took 12 min 35 s at
