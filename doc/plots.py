@@ -143,6 +143,11 @@ def plot_wakeup(folder, vdd, out, label):
     axes[0].set_ylabel("differential output (mV)")
     axes[0].legend(loc="upper right", fontsize=7)
     fig.suptitle(f"Wake-up, PD falling in the CLK low phase, {label}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+    print(f"plots: wrote {out}")
+
+
 def plot_spectrum(events_path, out, label):
     """The model's tone spectrum, in dB against the fundamental, from its exact event times."""
     events = simulate.read_columns(events_path, 7)
