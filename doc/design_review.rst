@@ -7,8 +7,9 @@ the test or run that covers it. Severity: *high* would miss a binding row, *medi
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
 
-Runs: "CI run G" is ``bash .ci/run`` on a clean clone of commit f25c13c (its figures are in
-doc/results.md); "CI run F" the same on commit 95fd387, before the bias and array repairs of C8
+Runs: "CI run I" is ``bash .ci/run`` on a clean clone of commit dc47dc6 (its figures are in
+doc/results.md); "CI run G" the same on commit f25c13c, before the model, the sequencer and the
+top level; "CI run F" the same on commit 95fd387, before the bias and array repairs of C8
 and C9; "sim" is one ``signoff sim`` run of the named bench and
 corner. The switch core is its drawn layout's extraction in every whole-DAC bench.
 
@@ -61,31 +62,33 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - high
      - Power-down current of blocks that keep clocking.
      - clkgen gates CLK at its first gate; the sequencer's clock goes through a kit clock gate.
-     - pd_current row with the sequencer's always-clocked cells in the powerdown bench (review
-       C6). Closed for what exists: 52.5 uA at ff_hot with the synchronisers and clock gate beside nagsteer_core (CI run F). The routed sequencer keeps
-       exactly those five cells on CLK (seq_pd_clocked row, flow bench) and draws 5.36 uA alone at
-       ff, 1.98 V, 85 C against 5.35 uA for the stand-in cells (hand ngspice decks, design notes).
-       Open until powerdown runs on the top level with it (pending ``nagsteer``).
+     - pd_current and power rows on the top level, nagsteer, with the routed sequencer's
+       transistors. Closed: 54.1 uA at ff_hot and 10.83 mW at tt (CI run I); five cells stay on
+       CLK in power-down (seq_pd_clocked row, flow bench).
    * - R8
      - high
      - Test-mode entry and PD mid-walk.
      - Synchronisers and asynchronous clear in the sequencer.
      - seq_failures and seq_reset_unknown rows (seq bench, RTL), gates_seq_failures and
-       gates_reset_unknown (the same bench on the routed netlist). Closed in logic: PD, short and
-       held, a TEST_EN pulse and forced illegal states 14 and 15 all return to all-off, 0
-       failures (sim). The seqwalk row at transistor level is not built (pending ``sequencer``).
+       gates_reset_unknown (the same bench on the routed netlist), seqwalk and seqwalk_misses rows
+       (seqwalk bench, the sequencer's transistors on the top level). Closed: 0 failures in logic;
+       on transistors every walk state within 0.013 LSB of the bench-driven walk, and PD and a
+       TEST_EN pulse mid-walk return it to all-off at every corner (CI run I). The planted walk
+       fault (seq_no_all_on.patch) is caught by seq_failures.
    * - R9
      - medium
      - CI time of the model bench.
      - model and model_glitch split.
-     - model runs 58 to 64 s a sample at tt with no full-DAC glitch transient; model_glitch runs
-       benches/glitch.sp once (signoff sim, design notes). CI has not run them yet.
+     - CI wall time in the README. Closed: the 120 model runs took about 6500 core-seconds and the
+       whole CI run I 46 minutes (2758 s), against 60.
    * - R10
      - medium
      - Model timing too coarse for the agreement row.
      - Per-cell rise and fall delays in the model.
      - measure/tests/test_model.py (unequal rise and fall move the glitch with its sign);
-       glitch_agreement 0.11 to 0.18 at four corners (model_glitch, signoff sim).
+       glitch_agreement row. Closed: 0.110 to 0.176 of the bound at four corners (CI run I). The
+       per-cell delay spread, 17 to 47 ps, misses its 5 ps budget; the sfdr row holds with 13 dB
+       to spare (design notes).
    * - S1
      - high
      - The latches are transparent while CK is high, so a late D bit passes straight to the
@@ -98,13 +101,17 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - SFDR from point samples cannot see skews of a few ps.
      - The spectrum is taken from the exact edge times (measure/sfdr.py).
      - measure/tests/test_sfdr.py; the model bench takes its spectrum from the model's event
-       times (model/simulate.py).
+       times (model/simulate.py). Closed: sfdr 61.3 dBc at worst over 30 samples at four corners
+       (CI run I), stretch 54 met.
    * - C1
      - medium
      - Start-up device at the kit's bin edge (W = 0.42, L = 1): every DC point fell back to
        gmin stepping.
-     - Start-up device at W = 0.5. On the extracted core the sweep still fell back at most codes; the netlist merger now turns every device's source toward its rail (half were reversed), which clears the fallbacks on CI run F's netlists (design notes). Pins through 1 kOhm; gmin of 1e-11 S kept as a speed aid.
-     - bias_startup row; linearity run time and fallback count. Open: start-up 144 to 453 ns (CI run G); the linearity runs still fall back at most codes (design notes), 30420 core-seconds in all, and CI run G took 81 minutes against the 40 aimed at.
+     - Start-up device at W = 0.5. On the extracted core the sweep still fell back at most codes; the netlist merger now turns every device's source toward its rail (half were reversed), which cleared a repeated-code test on CI run F's netlists (design notes). Pins through 1 kOhm; gmin of 1e-11 S kept as a speed aid. The sweeping decks (linearity, the model's characterisation, the seqwalk reference) clear signoff's HSPICE mode for their sweeps.
+     - bias_startup row; linearity run time. Closed: the cause was signoff's HSPICE mode, in which
+       ngspice solves every .dc point from a cold start; the sweeping decks clear it after the
+       netlist is read. The 120 linearity runs took about 5500 core-seconds in CI run I against
+       30420 in CI run G, and start-up is 144 to 453 ns.
    * - C2
      - low
      - The start-up fault had its own pytest runner.

@@ -31,26 +31,29 @@ charge from a short carry transient, and its output impedance from .ac.
 
 ## Results
 
-doc/results.md holds every row at every corner of CI run G: `bash .ci/run` on a clean clone of
-commit f25c13c with the shared documents beside it, started 2026-12-23 14:11, green, written by
+doc/results.md holds every row at every corner of CI run I: `bash .ci/run` on a clean clone of
+commit dc47dc6 with the shared documents beside it, started 2026-12-23 21:37, green, written by
 doc/results.py from that run's table. In short: the major-carry glitch is 0.59 to 0.87 pV.s over
 the four corners on the extracted core (stretch 1.5), settling 1.26 to 1.71 ns, DNL 0.21 and INL
 0.14 LSB at worst over 30 samples at each corner, wake-up 33 to 48 ns, power 10.8 mW at tt and
-power-down current 54.1 uA at ff_hot. Full scale is within -1.65 to +0.15 % of 255 x IREF and the
-smallest headroom margin is 101.3 mV (ss_hot), both without trim.
+power-down current 54.1 uA at ff_hot, both on the top level with the routed sequencer. The
+model's SFDR is 61.3 dBc at worst over 120 samples (stretch 54), and its carry glitch agrees with
+the extracted one to 0.11 to 0.18 of the bound. The walk made by the sequencer's transistors
+matches the bench-driven walk to 0.013 LSB. Full scale is within -1.65 to +0.15 % of 255 x IREF
+and the smallest headroom margin is 101.3 mV (ss_hot), both without trim.
 
 signoff/swcore.toml, the drawn core alone, ends SIGNOFF PASS: zero DRC errors in KLayout and
 Magic, LVS match, and the spread of its cells' switching times within 3 ps at every corner.
-signoff/nagsteer.toml ends SIGNOFF OPEN: every row is met at every corner except the model's two,
-SFDR and glitch agreement, which wait for the real-number model (signoff/pending). The model's
-rows have since been run with `signoff sim` only, one bench and corner at a time (design notes);
-no CI run has judged them yet.
+signoff/nagsteer.toml ends SIGNOFF PASS. signoff/pending holds one row, a tool remark:
+signoff's start-up file puts ngspice in a mode that solves every .dc point from a cold start,
+and the decks that sweep clear it for their sweeps (design notes).
 
-CI run G took 4836 s (81 minutes) on this machine's 8 cores, against the 40 minutes aimed at. The
-120 linearity runs take most of it (30420 core-seconds, 134 to 456 s each with eight in
-parallel): on the extracted core the DC sweep still falls back to gmin stepping at most codes
-(design notes). The extracted core holds 3364 transistors, 470 after its parallel fingers are
-merged, and 2671 capacitors (make extracted, as CI run G ran it).
+CI run I took 2758 s (46 minutes) for `make test`, as .ci/run prints it, on this machine's 8 cores,
+against the 60 minutes allowed and the 30 aimed at. The simulation phase of signoff/nagsteer.toml
+took 2285 s; its largest parts are the 120 linearity runs (about 5500 core-seconds from their run
+folders' file times, down from 30420 in CI run G once each DC point starts from the one before) and
+the 120 model runs (about 6500). The extracted core holds 3364 transistors, 470 after its parallel
+fingers are merged, and 2671 capacitors (make extracted).
 
 ## Commands
 
@@ -83,8 +86,8 @@ While designing, one bench at one corner:
 
 After a run, the results page and plots come from its folder:
 
-    python3 doc/results.py build/signoff/nagsteer signoff/nagsteer.toml "CI run G" > doc/results.md
-    python3 doc/results.py build/signoff/swcore signoff/swcore.toml "CI run G (switch core alone)" | sed 's/^#/##/' >> doc/results.md
+    python3 doc/results.py build/signoff/nagsteer signoff/nagsteer.toml "CI run I" > doc/results.md
+    python3 doc/results.py build/signoff/swcore signoff/swcore.toml "CI run I (switch core alone)" | sed 's/^#/##/' >> doc/results.md
     build/venv/bin/python doc/plots.py build/signoff/nagsteer tt doc/plots
     klayout -zz -r layout/plot.py -rd png=doc/plots/layout.png
 

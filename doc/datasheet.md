@@ -1,11 +1,13 @@
-# Nagsteer datasheet (preliminary)
+# Nagsteer datasheet
 
 Nagsteer is an 8-bit, 100 MS/s binary-weighted current-steering DAC hard macro for video output
 on SKY130 (nfet_01v8 and pfet_01v8 only), with one supply VDD of 1.62 to 1.98 V from -40 to
 85 C. Its switch core is drawn and every figure below that involves it comes from the extracted
 layout; the bias, unit array, latches and clock buffer are simulated as schematics with junction
-areas and estimated wire loads. Each figure names its run. "CI run G" is the sign-off run of the
-README, whose every row and corner is in doc/results.md.
+areas and estimated wire loads; the test sequencer is its routed standard cells at transistor
+level. Each figure names its run and says whether it comes from the transistors or from the
+real-number model. "CI run I" is the sign-off run of the README, whose every row and corner is in
+doc/results.md.
 
 ## Pins
 
@@ -26,7 +28,7 @@ scale the output sits 255 mV below VDD.
 
 Full scale is 255 x IREF by design, with no trim: 5.1 mA at the nominal 20 uA. Against the
 reference current the pin receives it is -0.83 % at tt, -1.65 % at ss_cold, -1.06 % at ss_hot and
-+0.15 % at ff_hot (fullscale bench, no mismatch, CI run G). The gain error is common to every
++0.15 % at ff_hot (fullscale bench, no mismatch, CI run I). The gain error is common to every
 code, so DNL and INL are not affected.
 
 ## Interface rules
@@ -39,7 +41,7 @@ the falling edge of the same CLK, with at least t_h of delay from that edge (a f
 clock-to-output plus wiring), so D settles in the low phase. At 100 MHz with a 50 % duty cycle
 this leaves 5 ns - t_su - t_h = 4.6 ns for D to settle.
 
-What the circuit needs (dtiming bench, CI run G; the project rows d_setup and d_hold check it at
+What the circuit needs (dtiming bench, CI run I; the project rows d_setup and d_hold check it at
 every corner against the rule's t_su and t_h):
 
 | corner | setup needed (ps) | hold needed (ps) |
@@ -53,41 +55,55 @@ A negative setup means D may arrive after the CLK pin rises: the clock path thro
 buffer is slower than the D path.
 
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
-delay later: 0.76 ns at tt, 1.07 ns at ss_cold, 1.03 ns at ss_hot, 0.62 ns at ff_hot (t_lat of the glitch bench, CI run G).
+delay later: 0.76 ns at tt, 1.07 ns at ss_cold, 1.03 ns at ss_hot, 0.62 ns at ff_hot (t_lat of the glitch bench, CI run I).
 
 ## Power-up and power-down
 
 **Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current
 state, so no PD pulse is needed after the supply comes up. With VDD and the reference ramped
 from 0 V in 100 ns, the unit array current holds above 90 % of its final value 198 ns (tt), 453 ns (ss_cold), 260 ns (ss_hot) and 144 ns (ff_hot) from the
-start of the ramp (startup bench, CI run G). Allow the wake-up time after that before the first
+start of the ramp (startup bench, CI run I). Allow the wake-up time after that before the first
 code counts.
 
 **Power-down.** PD high opens both switches of every cell, so both outputs rise to VDD through
 their loads, stops the clock at the clock buffer's first gate and keeps small bias legs alive. The
-supply current is then 54.1 uA at ff, 1.98 V, 85 C, including the sequencer's always-clocked cells
-(powerdown bench, CI run G).
+supply current is then 54.1 uA at ff, 1.98 V, 85 C, on the whole macro with the routed sequencer,
+whose synchronisers and clock gate stay clocked (powerdown bench, CI run I).
 
 **Wake-up.** After PD falls, write the code at the next rising CLK edge; the output is within
 0.5 LSB of its final value within the wake-up time in the table below. Expect an excursion on
 the way: in power-down the unit sources hold their tails at 0 V, and when the switches close the
 tails recharge from IOUTP. The differential output then swings up to 505 to 852 mV, two to three and a half times full scale, away from its final
-value for a few nanoseconds, at every corner (wakeup bench, CI run G). Blank the output, or ignore it, for the wake-up time.
+value for a few nanoseconds, at every corner (wakeup bench, CI run I). Blank the output, or ignore it, for the wake-up time.
 
 ## Characteristics
 
 | row | limit | measured | run |
 |---|---|---|---|
-| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.59 to 0.87 pV.s over four corners (tt 0.65), extracted core | glitch, CI run G |
-| full-scale settling to 0.5 LSB | <= 5 ns | 1.26 to 1.71 ns (tt 1.39) | settle, CI run G |
-| DNL, INL | <= 0.5 LSB | DNL 0.21, INL 0.14 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run G |
-| weight walk against the code sweep | <= 0.1 LSB | 2.1e-05 LSB, worst of 30 samples at tt | linearity, CI run G |
-| wake-up | <= 100 ns | 33 to 48 ns (tt 38.0) | wakeup, CI run G |
-| power, code ramp, tt | <= 24 mW | 10.82 mW | power, CI run G |
-| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run G |
-| unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run G |
-| SFDR, 19 MHz tone | >= 48 dBc | 64.92 dBc at worst of 30 samples at tt, 61.32 dBc at ss_cold (ss_hot and ff_hot not run), model | model, signoff sim |
-| model glitch against the extracted core | <= 1 (agreement) | 0.11 to 0.18 over four corners; model 0.51 to 0.81 pV.s, extracted 0.59 to 0.87 pV.s | model_glitch, signoff sim |
+| major-carry glitch, 127 to 128 and back | <= 3 pV.s | 0.59 to 0.87 pV.s over four corners (tt 0.65), extracted core | glitch, CI run I |
+| full-scale settling to 0.5 LSB | <= 5 ns | 1.26 to 1.71 ns (tt 1.39) | settle, CI run I |
+| DNL, INL | <= 0.5 LSB | DNL 0.21, INL 0.14 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run I |
+| weight walk against the code sweep | <= 0.1 LSB | 3.7e-04 LSB, worst of 30 samples at tt | linearity, CI run I |
+| walk made by the sequencer against the bench-driven walk | <= 0.05 LSB (project row) | 0.013 LSB at worst (ss_cold), 50 ns tester clocks; PD and TEST_EN pulses return it to all-off | seqwalk, CI run I |
+| wake-up | <= 100 ns | 33 to 48 ns (tt 38.0) | wakeup, CI run I |
+| power, code ramp, tt | <= 24 mW | 10.83 mW, whole macro with the sequencer idle | power, CI run I |
+| power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run I |
+| unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run I |
+| SFDR, 19 MHz tone | >= 48 dBc (stretch 54) | 61.3 dBc at worst of 30 samples at each of four corners (ss_cold sample 18), up to 65.1 dBc; model with parameters from the transistors of each sample | model, CI run I |
+| model glitch against the extracted core | <= 1 (agreement) | 0.11 to 0.18 over four corners; model 0.51 to 0.81 pV.s, extracted 0.59 to 0.87 pV.s | model_glitch, CI run I |
+
+
+The plots below come from CI run I's waveforms (doc/plots.py): the carry glitch and the
+full-scale step at tt on the extracted core, the DNL and INL of all 120 mismatch runs, and the
+wake-up at tt.
+
+![major-carry glitch, tt](plots/glitch.png)
+
+![full-scale settling, tt](plots/settle.png)
+
+![DNL and INL, 30 samples at each of four corners](plots/linearity.png)
+
+![wake-up, tt](plots/wakeup.png)
 
 ## Test mode
 
@@ -166,14 +182,14 @@ reconstructs the whole transfer curve, its DNL and its INL without sweeping 256 
 6. Pass the part if |DNL'| and |INL'| are at most 0.4 LSB at every code. The 0.1 LSB guard band
    below the 0.5 LSB limits is the bound that the walk's reconstruction is specified to
    (walk_error_lsb at most 0.1 LSB against a full code sweep, under the mismatch run; the figure
-   is 2.1e-5 LSB, CI run G). Also check that the full scale, 255 x LSB across 50 ohm, lies within
+   is 3.7e-4 LSB, CI run I). Also check that the full scale, 255 x LSB across 50 ohm, lies within
    the tester's gain limit: the design holds it within 2 % of 255 x IREF without mismatch.
 7. Set TEST_EN low to leave test mode. The walk returns to all-off at once, and the macro
    converts D again from the next rising CLK edge.
 
 On the sequencer's own transistors, with 50 ns tester clocks, every state of the walk lies within
 0.013 LSB of the walk driven from the bench at DC at ss, 1.62 V, -40 C, and PD or a TEST_EN pulse
-mid-walk returns it to all-off (seqwalk bench, signoff sim; every corner in the sign-off run).
+mid-walk returns it to all-off at every corner (seqwalk bench, CI run I).
 
 ## Real-number model
 
@@ -211,7 +227,7 @@ spectrum is taken exactly.
 
 ![model spectrum, tt](plots/model_spectrum.png)
 
-The spectrum above is that of the model bench at tt, sample 1: the largest spur, 65.0 dBc down at
+The spectrum above is that of the model bench at tt, sample 1 (CI run I): the largest spur, 65.0 dBc down at
 bin 7, is that of an ideal 8-bit quantiser on the same tone (64.99 dBc), so the measured weights,
 delays and output impedance add little to it at tt.
 
@@ -222,7 +238,9 @@ conductance and capacitance from .ac at IOUTP at mid-scale.
 
 ## Layout
 
-The switch core measures 149 x 194 um, 28924 um2 (signoff's area figure, CI run G; picture in doc/plots/layout.png, from layout/plot.py). Its ports:
+The switch core measures 149 x 194 um, 28924 um2 (signoff's area figure, CI run I; picture in doc/plots/layout.png, from layout/plot.py). Its ports:
 Q, QB, T and TEST_EN on metal4 at the top edge, the tails C0 to C11 on metal3 at the bottom,
 IOUTP and IOUTN on metal5 at the right, PDS on metal3 at the top left, VDD and VSS on metal2 at
 the left.
+
+![switch core layout](plots/layout.png)

@@ -285,6 +285,10 @@ match, each with the change that cleared it:
   at one of the repeated points as well (ss_cold, sample 1, hs cleared, copy of the run folder). Not pursued. The start-up device note above and
   the bin-edge trap in the shared signoff notes were measured in HSPICE mode as well.
 
+- **CI run I took 46 minutes** (2758 s for `make test`, 8 cores, dc47dc6): the 120 linearity
+  runs took about 5500 core-seconds and the 120 model runs about 6500 (first to last file of each
+  run folder), the simulation phase of signoff/nagsteer.toml 2285 s.
+
 ## nagsteer_bias, review repairs
 - **Full scale 3 to 7 % low** (review C8; fullscale bench, signoff sim: -6.8 % ss_cold, -4.5 %
   ss_hot, -3.2 % tt, -0.6 % ff_hot). Two losses at ss_cold: the PMOS diode runs at Vsd 1.25 V
@@ -425,6 +429,12 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   netlist at tt about 50 s for 230 ns (hand deck, CLK at 100 MHz, PD falling at 20 ns and
   TEST_EN rising at 32 ns). That walk read all-off for five edges, cells 0 to 11, all-on and
   all-off again, sampled 9 ns after each edge.
+
+- **The planted walk fault was not counted as caught in CI run H** (clean clone of 1996479):
+  the sequencer bench ended with $fatal on a failure, so on the patched copy the seq bench exited
+  1 and gave no figure, and signoff counts a crash as no catch. Fix: the bench prints its failures
+  as figures and ends normally; tb/run.sh fails only when no figure was printed, and `make seq`
+  checks the figures itself. In CI run I the fault is caught by seq_failures.
 
 ## Top level and the transistor-level walk
 - **The walk's levels at 100 MHz missed the seqwalk row by twice its limit**: with the
