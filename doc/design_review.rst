@@ -1,9 +1,9 @@
 Nagsteer design review
 ======================
 
-Each case found in the review of the plan (R1 to R10), in the second review (S1, S2) and in the
-review of the first circuit (C1 to C12), with its severity, the fix or the reason for none, and
-the test or run that covers it. Severity: *high* would miss a binding row, *medium* eats a
+Each case found in the review of the plan (R1 to R10), in the second review (S1, S2), in the
+review of the first circuit (C1 to C12) and in that of the top level (T1), with its severity, the
+fix or the reason for none, and the test or run that covers it. Severity: *high* would miss a binding row, *medium* eats a
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
 
@@ -176,3 +176,13 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        and VBC was kicked to 1.68 V.
      - Not removed: a slow PDS fall and cascodes held off in power-down were tried (design notes). The datasheet states the excursion; the wake_peak row holds it below 1.2 V.
      - wake_peak row (wakeup bench), every corner. Open (the excursion stays): 505 to 852 mV, wake-up 32.9 to 48.5 ns (CI run G).
+   * - T1
+     - medium
+     - In test mode a walk state settles far more slowly than a code does in service: up to
+       0.77 LSB off 10 to 15 ns after a large step at ss_cold, decaying with about 7 ns, so a
+       tester reading at 100 MHz would file wrong weights.
+     - None in the circuit yet: the cause in the test-mode path of the drivers was not probed.
+       The datasheet's tester procedure holds each state 50 ns and reads its last 12.5 ns, as
+       the seqwalk bench does.
+     - seqwalk row, every corner. Open (the slow settling stays): 0.013 LSB at worst against
+       0.05 with 50 ns states (CI run I); 0.039 LSB with 40 ns states at ss_cold (sim).

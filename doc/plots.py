@@ -18,6 +18,12 @@ NAMES = ["clk", "ioutn", "ioutp"] + [f"d{b}" for b in range(8)]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
 
 
+def save(fig, out):
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+    print(f"plots: wrote {out}")
+
+
 def load(path, vdd):
     """Differential output, clock edges, codes and period of a bench's waves."""
     w = waves.read_wrdata(path, NAMES)
@@ -49,9 +55,7 @@ def plot_glitch(path, vdd, out, label):
     axes[0].set_ylabel("differential output (mV)")
     axes[0].legend(loc="best", fontsize=8)
     fig.suptitle(f"Major-carry glitch, {label}", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
-    print(f"plots: wrote {out}")
+    save(fig, out)
 
 
 def plot_settle(path, vdd, out, label):
@@ -78,9 +82,7 @@ def plot_settle(path, vdd, out, label):
         ax.legend(loc="lower right", fontsize=8)
     axes[0].set_ylabel("error (LSB)")
     fig.suptitle(f"Full-scale settling, {label}", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
-    print(f"plots: wrote {out}")
+    save(fig, out)
 
 
 def plot_linearity(spec, out):
@@ -111,9 +113,7 @@ def plot_linearity(spec, out):
     axes[0].legend(loc="upper right", fontsize=7, ncol=4)
     axes[1].set_xlabel("code")
     fig.suptitle(f"DC linearity, differential, {count} runs, extracted switch core", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
-    print(f"plots: wrote {out}")
+    save(fig, out)
 
 
 def plot_wakeup(folder, vdd, out, label):
@@ -143,9 +143,7 @@ def plot_wakeup(folder, vdd, out, label):
     axes[0].set_ylabel("differential output (mV)")
     axes[0].legend(loc="upper right", fontsize=7)
     fig.suptitle(f"Wake-up, PD falling in the CLK low phase, {label}", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
-    print(f"plots: wrote {out}")
+    save(fig, out)
 
 
 def plot_spectrum(events_path, out, label):
@@ -166,9 +164,7 @@ def plot_spectrum(events_path, out, label):
     ax.set_ylim(-120, 5)
     ax.set_title(f"model spectrum, bin 389 of 2048 at 100 MS/s ({label})", fontsize=9)
     ax.legend(fontsize=8, loc="upper right")
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
-    print(f"plots: wrote {out}")
+    save(fig, out)
 
 
 def main(folder, corner, out):

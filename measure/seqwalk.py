@@ -1,12 +1,12 @@
 """Weight walk made by the sequencer at transistor level"""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import waves
+from model.characterise import circuit_text, run_ngspice, without_includes
 
 ROOT = Path(__file__).resolve().parent.parent
 T_NAMES = [f"t{i}" for i in range(12)]
@@ -114,29 +114,18 @@ def measure(t, w, reference, vdd):
 
 
 def deck(name, header, netlist):
-    """A bench deck with the configured models and cells, the host drivers and the wiring levels."""
+    """A bench deck on the configured models and cells, with the host drivers and the wiring levels."""
     title, *body = (ROOT / "benches" / name).read_text().splitlines()
-    wiring = []
-    for cell in ("nagsteer_core", "nagsteer"):
-        wiring += [line for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
-                   if not line.lower().startswith(".include")]
-    lines = [title, f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT / "benches" / "host.spice"}"', *wiring, *body]
-    return "\n".join(lines) + "\n"
+    wiring = without_includes(ROOT / "cells" / "nagsteer.spice")
+    return "\n".join([title, circuit_text(header, netlist), wiring, *body]) + "\n"
 
 
 def simulate(name, folder):
     """Run one deck in the run folder; a failed simulation stops the bench."""
     path = folder / name
     path.write_text(deck(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    log = folder / (name + ".log")
     print(f"seqwalk: running {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "aborted" in line or "too small" in line]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"{name}: ngspice failed ({done.returncode}): {' / '.join(bad[:3])}")
+    run_ngspice(path, folder / (name + ".log"))
 
 
 def main():

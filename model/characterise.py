@@ -302,3 +302,13 @@ def from_signoff(folder):
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     return characterise(folder, header, netlist, vdd)
+
+
+def parameters_from_signoff(folder):
+    """Characterise, print the figures and write the model's parameter file; return its path."""
+    parameters = from_signoff(folder)
+    for name, value in figures(parameters).items():
+        print(f"{name} = {value:.6g}")
+    path = Path(folder) / "model.params"
+    write_parameters(path, parameters)
+    return path

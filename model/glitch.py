@@ -49,15 +49,12 @@ def agreement(model, extracted):
 
 def main():
     folder = waves.run_dir()
-    parameters = characterise.from_signoff(folder)
-    for name, value in characterise.figures(parameters).items():
-        print(f"{name} = {value:.6g}")
-    characterise.write_parameters(folder / "model.params", parameters)
+    params = characterise.parameters_from_signoff(folder)
     binary = simulate.compile_model(folder)
-    dnl, inl = simulate.static_linearity(folder, binary, folder / "model.params")
+    dnl, inl = simulate.static_linearity(folder, binary, params)
     print(f"model_dnl_lsb = {dnl:.6g}")
     print(f"model_inl_lsb = {inl:.6g}")
-    model = simulate.model_glitch(folder, binary, folder / "model.params")
+    model = simulate.model_glitch(folder, binary, params)
     for name, value in model.items():
         print(f"model_{name} = {value:.6g}")
     extracted = extracted_glitch(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],

@@ -7,13 +7,10 @@ from model import characterise, simulate
 
 def main():
     folder = waves.run_dir()
-    parameters = characterise.from_signoff(folder)
-    for name, value in characterise.figures(parameters).items():
-        print(f"{name} = {value:.6g}")
-    characterise.write_parameters(folder / "model.params", parameters)
+    params = characterise.parameters_from_signoff(folder)
     print("model: running the tone on Icarus", flush=True)
     binary = simulate.compile_model(folder)
-    value, spur = simulate.tone(folder, binary, folder / "model.params")
+    value, spur = simulate.tone(folder, binary, params)
     print(f"sfdr_spur_bin = {spur}")
     print(f"sfdr_dbc = {value:.6g}")
 

@@ -71,7 +71,7 @@ fingers are merged, and 2671 capacitors (make extracted).
 | `make crossings` | runs each block's shortest bench at the five crossings of the specification's ranges, outside CI |
 | `make array` | writes cells/nagsteer_array.spice from its generator |
 | `make seq` | runs the sequencer's Icarus bench on the RTL (tb/run.sh), about a second |
-| `make flow` | routes the sequencer on sky130hd, checks DRC and timing at four Liberty corners, runs the bench on the routed netlist and writes build/flow/nagsteer_seq.spice (flow/run.sh), about 70 s on 2 cores |
+| `make flow` | routes the sequencer on sky130hd, checks DRC and timing at four Liberty corners, runs the bench on the routed netlist and writes build/flow/nagsteer_seq.spice (flow/run.sh), 70 s in CI run I |
 
 The project needs the `signoff` command (the machine's tested sign-off tool), ngspice, Magic,
 Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME,

@@ -159,7 +159,7 @@ reconstructs the whole transfer curve, its DNL and its INL without sweeping 256 
    output (the 2 pF may be the tester's). Hold PD low and TEST_EN low, and let the bias come up
    for at least 1 us after the supply.
 2. Set TEST_EN high with CLK low. Pulse CLK once for each state: the walk steps on each rising
-   edge. Leave at least 50 ns between rising edges and read each level over the last 12 ns before the
+   edge. Leave at least 50 ns between rising edges and read each level over the last 12.5 ns before the
    next edge. After a large step the bias returns to its DC point with a time constant of about
    7 to 10 ns, so a level read too early is off: at ss, 1.62 V, -40 C it was 0.013 LSB from its
    DC value with 50 ns states, 0.039 LSB with 40 ns states, and up to 0.77 LSB 10 to 15 ns after

@@ -459,6 +459,12 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   on the first powerdown run on the top level). Fix: the generated netlist includes the kit's
   SPICE library; ngspice ignores the second definition of a cell that the deck also uses.
 
+- **The power bench took 19.5 minutes on the top level**, against 11 minutes on nagsteer_core
+  alone (power at tt, signoff sim, the machine shared with other runs; 10.827 and 10.819 mW), and
+  its time-out was 20 minutes. The cause of the slower steps with the sequencer's standard cells
+  in the deck was not probed. Fix for now: a 40-minute time-out; in CI run I the bench took about
+  20 minutes, in parallel with the sampled runs.
+
 ## Real-number model (model/, benches model and model_glitch)
 - **Z0 from the switch probes was noise under mismatch** (model, tt, sample 2, first cut): the
   probes' conductances at 10 Hz came out between -2.9e-6 and 7.2e-6 S, of either sign, against
