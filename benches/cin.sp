@@ -11,7 +11,7 @@ Rn vdd outn 50
 Vrefs vrefs 0 {vdd}
 Iiref vrefs iref 20u
 Vpd pd 0 0
-xbias vdd 0 iref pd vbn vbc pds nagsteer_bias
+xbias vdd 0 iref pd vbn vbc pds wakeb nagsteer_bias
 xarr 0 vbn vbc c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 nagsteer_array
 Vq0 q0 0 dc 0 ac 0
 Vqb0 qb0 0 dc {vdd} ac 0
@@ -29,7 +29,7 @@ Vq6 q6 0 dc 0 ac 0
 Vqb6 qb6 0 dc {vdd} ac 0
 Vq7 q7 0 dc 0 ac 0
 Vqb7 qb7 0 dc {vdd} ac 0
-Xdut vdd 0 pds te q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 0 0 0 0 0 0 0 0 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 outp outn nagsteer_swcore
+Xdut vdd 0 pds wakeb te q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 0 0 0 0 0 0 0 0 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 outp outn nagsteer_swcore
 .control
 op
 let vsup = v(vdd)

@@ -18,7 +18,7 @@ xpd lo pd host vss host_logic
 
 * bias and array, tails metered
 Vtail vdd tails 0
-xbias vdd vss iref pd vbn vbc pds nagsteer_bias
+xbias vdd vss iref pd vbn vbc pds wakeb nagsteer_bias
 xarray vss vbn vbc tails tails tails tails tails tails tails tails tails tails tails tails nagsteer_array
 
 .control

@@ -13,7 +13,7 @@ Iiref vrefs iref 20u
 
 * tails from the unit array and its bias, as in service
 xhpd vss pd vddh vss host_logic
-xbias vdd vss iref pd vbn vbc pds nagsteer_bias
+xbias vdd vss iref pd vbn vbc pds wakeb nagsteer_bias
 xarray vss vbn vbc c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 nagsteer_array
 
 * ports: each Q and QB from its own kit inv_8, about the latch's output stage; code 127, 128 at 3 ns,
@@ -63,7 +63,7 @@ xht8 vss t8 vddh vss host_logic
 xht9 vss t9 vddh vss host_logic
 xht10 vss t10 vddh vss host_logic
 xht11 vss t11 vddh vss host_logic
-xsw vdd vss pds ten q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7
+xsw vdd vss pds wakeb ten q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ioutp ioutn nagsteer_swcore
 Rlp vdd ioutp 50                   $ output load: 50 ohm || 2 pF to VDD on each side
 Clp vdd ioutp 2p

@@ -1,5 +1,5 @@
 * Nagsteer bias
-.subckt nagsteer_bias VDD VSS IREF PD VBN VBC PDS
+.subckt nagsteer_bias VDD VSS IREF PD VBN VBC PDS WAKEB
 * Every leg runs at the unit density of the array: 20 uA per CS W=5 L=3 with a cascode W=4.8
 * L=0.3, per nfet switch W=20 L=0.15; 10 uA per pfet W=20 L=0.25 (with a cascode W=20 L=0.25 but
 * on VBC) and a switch W=5 L=0.15. Identical legs are one device with m (the layout draws m legs).
@@ -70,10 +70,26 @@ XMD1P N1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMD1C VSS N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ MOS cap ~0.14 pF on N1 (delay element)
 XMD2N N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ restoring inverter
 XMD2P N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ restoring inverter
-* PDS = NAND(PDB, N2): high at once when PD rises, low when the delayed N2 rises
-XMS1N PDS PDB NS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down, drives ~100 fF
-XMS2N NS N2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down, drives ~100 fF
-XMS1P PDS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ prompt rise of PDS into ~100 fF
+* PDS = NAND(PDB, N2): high at once when PD rises; when the delayed N2 rises it falls as a ramp,
+* pulled down by four unit sources (~80 uA into ~0.5 pF): the switch gates then rise over about
+* 1 ns, so the tails recharge from both outputs without a spike (WAKEB holds both switches on)
+XMS1N PDS PDB NS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down switch
+XMS2N NS N2 NS2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down switch
+XMS3N NS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ 4 unit sources on VBN: the ramp tracks IREF at every corner
+XMS1P PDS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ prompt rise of PDS into ~0.5 pF
 XMS2P PDS N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ parallel pull-up
+* ---- WAKEB: low at once when PDS rises, high a wake pulse after PDS has fallen. While it is low the
+* switch core holds both switches of every pair on, so the tails recharge from both outputs alike.
+XMW0N X PDS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ low threshold: X rises once PDS is nearly down
+XMW0P X PDS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, low threshold
+XMW1N N3 X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ starved pull-down: sets the wake pulse, ~3.5 ns at tt
+XMW1P N3 X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fast pull-up: WAKEB falls at once
+XMW1C VSS N3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ MOS cap on N3
+XMW2N N4 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ restoring inverter
+XMW2P N4 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ restoring inverter
+XMW3N WN N4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ buffer
+XMW3P WN N4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ buffer
+XMW5N WAKEB WN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives 24 test-select gates and the WAKEB line
+XMW5P WAKEB WN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ WAKEB output pull-up
 .ends nagsteer_bias
 

@@ -28,74 +28,84 @@ XMCP VDD A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=
 XMCN VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.6 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nf=1 m={n} $ NOR pull-down gate as load, 1.15 x 0.74
 .ends nagsteer_swcore_dummy
 
-* test select of one cell: TSELP = T & TEST_EN, TSELN = !T & TEST_EN, static
-.subckt nagsteer_swcore_tsel VDD VSS T TEB TSELP TSELN
-XMTI1 TB T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static
-XMTI2 TB T VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum, static
-XMSP1 TSELP TB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ NOR(TB, TEB), minimum
-XMSP2 TSELP TEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds TSELP low in normal mode
-XMSP3 TSELP TB sp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum, static
-XMSP4 sp TEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum, static
-XMSN1 TSELN T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ NOR(T, TEB), minimum
-XMSN2 TSELN TEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds TSELN low in normal mode
-XMSN3 TSELN T sn VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum, static
-XMSN4 sn TEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum, static
+* test select of one cell: TSELP = T & TEST_EN, TSELN = !T & TEST_EN, both high while WAKEB is low
+* TN and TD leave T at the same depth, so that a walk step moves both rails at once; each
+* OAI21 then rises strong and falls weak, so the on-going switch leads (make before break).
+.subckt nagsteer_swcore_tsel VDD VSS T TEB WAKEB TSELP TSELN
+XMTIN TN T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ phase splitter: inverter, minimum
+XMTIP TN T VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ phase splitter: inverter pull-up
+XMTGN TD VDD T VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ always-on pass gate, the inverter's delay without its inversion
+XMTGP TD VSS T VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ pass gate pfet
+* TSELP = OAI21(TN, TEB, WAKEB)
+XMSP1 TSELP TN sp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ strong rise into n slices' TSEL gates
+XMSP2 sp TEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ on in test mode
+XMSP3 TSELP WAKEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ wake pull-up, minimum: TSEL is up long before PDS falls
+XMSP4 TSELP TN spn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMSP5 TSELP TEB spn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds TSELP low in service
+XMSP6 spn WAKEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long: the falling, off-going side is weak
+* TSELN = OAI21(TD, TEB, WAKEB)
+XMSN1 TSELN TD sn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ strong rise into n slices' TSEL gates
+XMSN2 sn TEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ on in test mode
+XMSN3 TSELN WAKEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ wake pull-up, minimum
+XMSN4 TSELN TD snn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMSN5 TSELN TEB snn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds TSELN low in service
+XMSN6 snn WAKEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long: the falling side is weak
 .ends nagsteer_swcore_tsel
 
 * switch cells: one slice a rail for every 4 units, switches of 0.7 um a unit
 * The switch width keeps Ck at or above 0.6 V at ss_cold for the cascodes below; minimum L keeps
 * Cgd feedthrough low. Cells of 1 and 2 units use the 4-unit slice at a lower current density, so
 * every cell is built of identical slices and their delays track at every corner.
-.subckt nagsteer_swcore_cell1 VDD VSS Q QB T TEB PDS C IOUTP IOUTN
-XT VDD VSS T TEB TSELP TSELN nagsteer_swcore_tsel
+.subckt nagsteer_swcore_cell1 VDD VSS Q QB T TEB WAKEB PDS C IOUTP IOUTN
+XT VDD VSS T TEB WAKEB TSELP TSELN nagsteer_swcore_tsel
 XRP VDD VSS Q TSELP TEB PDS GP nagsteer_swcore_slice n=1
 XRN VDD VSS QB TSELN TEB PDS GN nagsteer_swcore_slice n=1
 XMSWP IOUTP GP C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ switch to IOUTP
 XMSWN IOUTN GN C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 $ switch to IOUTN
 .ends nagsteer_swcore_cell1
 
-.subckt nagsteer_swcore_cell2 VDD VSS Q QB T TEB PDS C IOUTP IOUTN
-XT VDD VSS T TEB TSELP TSELN nagsteer_swcore_tsel
+.subckt nagsteer_swcore_cell2 VDD VSS Q QB T TEB WAKEB PDS C IOUTP IOUTN
+XT VDD VSS T TEB WAKEB TSELP TSELN nagsteer_swcore_tsel
 XRP VDD VSS Q TSELP TEB PDS GP nagsteer_swcore_slice n=2
 XRN VDD VSS QB TSELN TEB PDS GN nagsteer_swcore_slice n=2
 XMSWP IOUTP GP C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 m=2 $ switch to IOUTP, 2 slices
 XMSWN IOUTN GN C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 m=2 $ switch to IOUTN, 2 slices
 .ends nagsteer_swcore_cell2
 
-.subckt nagsteer_swcore_cell4 VDD VSS Q QB T TEB PDS C IOUTP IOUTN
-XT VDD VSS T TEB TSELP TSELN nagsteer_swcore_tsel
+.subckt nagsteer_swcore_cell4 VDD VSS Q QB T TEB WAKEB PDS C IOUTP IOUTN
+XT VDD VSS T TEB WAKEB TSELP TSELN nagsteer_swcore_tsel
 XRP VDD VSS Q TSELP TEB PDS GP nagsteer_swcore_slice n=4
 XRN VDD VSS QB TSELN TEB PDS GN nagsteer_swcore_slice n=4
 XMSWP IOUTP GP C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 m=4 $ switch to IOUTP, 4 slices
 XMSWN IOUTN GN C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 m=4 $ switch to IOUTN, 4 slices
 .ends nagsteer_swcore_cell4
 
-.subckt nagsteer_swcore_cell8 VDD VSS Q QB T TEB PDS C IOUTP IOUTN
-XT VDD VSS T TEB TSELP TSELN nagsteer_swcore_tsel
+.subckt nagsteer_swcore_cell8 VDD VSS Q QB T TEB WAKEB PDS C IOUTP IOUTN
+XT VDD VSS T TEB WAKEB TSELP TSELN nagsteer_swcore_tsel
 XRP VDD VSS Q TSELP TEB PDS GP nagsteer_swcore_slice n=8
 XRN VDD VSS QB TSELN TEB PDS GN nagsteer_swcore_slice n=8
 XMSWP IOUTP GP C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 m=8 $ switch to IOUTP, 8 slices
 XMSWN IOUTN GN C VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 nf=1 m=8 $ switch to IOUTN, 8 slices
 .ends nagsteer_swcore_cell8
 
-.subckt nagsteer_swcore VDD VSS PDS TEST_EN Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 Q4 QB4 Q5 QB5 Q6 QB6 Q7 QB7
+.subckt nagsteer_swcore VDD VSS PDS WAKEB TEST_EN Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 Q4 QB4 Q5 QB5 Q6 QB6 Q7 QB7
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 IOUTP IOUTN
 XMTEI1 TEB TEST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ TEST_EN inverter, static, drives TEB of every slice
 XMTEI2 TEB TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ TEST_EN inverter pull-up
 
 * cells: C0..C4 bits 0..4, C5 bit 5, C6-C7 bit 6, C8-C11 bit 7
-XC0 VDD VSS Q0 QB0 T0 TEB PDS C0 IOUTP IOUTN nagsteer_swcore_cell1
-XC1 VDD VSS Q1 QB1 T1 TEB PDS C1 IOUTP IOUTN nagsteer_swcore_cell1
-XC2 VDD VSS Q2 QB2 T2 TEB PDS C2 IOUTP IOUTN nagsteer_swcore_cell1
-XC3 VDD VSS Q3 QB3 T3 TEB PDS C3 IOUTP IOUTN nagsteer_swcore_cell2
-XC4 VDD VSS Q4 QB4 T4 TEB PDS C4 IOUTP IOUTN nagsteer_swcore_cell4
-XC5 VDD VSS Q5 QB5 T5 TEB PDS C5 IOUTP IOUTN nagsteer_swcore_cell8
-XC6 VDD VSS Q6 QB6 T6 TEB PDS C6 IOUTP IOUTN nagsteer_swcore_cell8
-XC7 VDD VSS Q6 QB6 T7 TEB PDS C7 IOUTP IOUTN nagsteer_swcore_cell8
-XC8 VDD VSS Q7 QB7 T8 TEB PDS C8 IOUTP IOUTN nagsteer_swcore_cell8
-XC9 VDD VSS Q7 QB7 T9 TEB PDS C9 IOUTP IOUTN nagsteer_swcore_cell8
-XC10 VDD VSS Q7 QB7 T10 TEB PDS C10 IOUTP IOUTN nagsteer_swcore_cell8
-XC11 VDD VSS Q7 QB7 T11 TEB PDS C11 IOUTP IOUTN nagsteer_swcore_cell8
+XC0 VDD VSS Q0 QB0 T0 TEB WAKEB PDS C0 IOUTP IOUTN nagsteer_swcore_cell1
+XC1 VDD VSS Q1 QB1 T1 TEB WAKEB PDS C1 IOUTP IOUTN nagsteer_swcore_cell1
+XC2 VDD VSS Q2 QB2 T2 TEB WAKEB PDS C2 IOUTP IOUTN nagsteer_swcore_cell1
+XC3 VDD VSS Q3 QB3 T3 TEB WAKEB PDS C3 IOUTP IOUTN nagsteer_swcore_cell2
+XC4 VDD VSS Q4 QB4 T4 TEB WAKEB PDS C4 IOUTP IOUTN nagsteer_swcore_cell4
+XC5 VDD VSS Q5 QB5 T5 TEB WAKEB PDS C5 IOUTP IOUTN nagsteer_swcore_cell8
+XC6 VDD VSS Q6 QB6 T6 TEB WAKEB PDS C6 IOUTP IOUTN nagsteer_swcore_cell8
+XC7 VDD VSS Q6 QB6 T7 TEB WAKEB PDS C7 IOUTP IOUTN nagsteer_swcore_cell8
+XC8 VDD VSS Q7 QB7 T8 TEB WAKEB PDS C8 IOUTP IOUTN nagsteer_swcore_cell8
+XC9 VDD VSS Q7 QB7 T9 TEB WAKEB PDS C9 IOUTP IOUTN nagsteer_swcore_cell8
+XC10 VDD VSS Q7 QB7 T10 TEB WAKEB PDS C10 IOUTP IOUTN nagsteer_swcore_cell8
+XC11 VDD VSS Q7 QB7 T11 TEB WAKEB PDS C11 IOUTP IOUTN nagsteer_swcore_cell8
 
 * compensation: each latch output padded to 8 slices (bit 0), 16 (bit 1) or 32 (bits 2..6, as bit 7)
 XDQ0 VDD VSS Q0 TEB nagsteer_swcore_dummy n=7

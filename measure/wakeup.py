@@ -1,4 +1,4 @@
-"""Wake-up time and excursion"""
+"""Wake-up time, excursion and release order"""
 import os
 import sys
 
@@ -6,51 +6,82 @@ import numpy as np
 
 from measure import settle, waves
 
-
-def peak(t, vd, t_from, final):
-    """Largest |vd - final| from t_from to the end, the value at t_from included."""
-    after = t > t_from
-    error = np.abs(np.append(np.interp(t_from, t, vd), vd[after]) - final)
-    return float(error.max())
+RUNS = ("start", "end", "edge")
+CODES = ("255", "0")
 
 
-def overshoot(t, vd, t_from, final):
-    """Largest excursion of vd beyond final, away from its value at t_from; 0 if none."""
-    start = np.interp(t_from, t, vd)
-    away = np.sign(final - start) * (vd[t > t_from] - final)
-    return float(max(away.max(initial=0.0), 0.0))
+def excursion(t, vd, t_from, final):
+    """Largest distance of vd outside the band between 0 and final, from t_from on; 0 if none.
+
+    In power-down vd = 0, so a wake-up that moves straight to its code stays inside the band.
+    """
+    after = t >= t_from
+    low, high = min(0.0, final), max(0.0, final)
+    v = vd[after]
+    return float(max((v - high).max(initial=0.0), (low - v).max(initial=0.0), 0.0))
+
+
+def dip(t, v, t_from, final):
+    """Largest drop of one output below the lower of its level at t_from and its final level."""
+    floor = min(float(np.interp(t_from, t, v)), final)
+    return float(max((floor - v[t >= t_from]).max(initial=0.0), 0.0))
+
+
+def release_margin(t, wakeb, latches, t_from, vdd):
+    """Time from the last latch output reaching its new level to WAKEB rising, both after t_from.
+
+    Positive when the switches leave power-down only once the latches hold the code taken after
+    PD fell. Fails if WAKEB never rises or a latch output never moves.
+    """
+    rise = [x for x in waves.crossings(t, wakeb, vdd / 2, rising=True) if x > t_from]
+    if not rise:
+        raise ValueError("WAKEB never rises after PD falls")
+    moved = []
+    for q in latches:
+        edges = [x for x in np.concatenate([waves.crossings(t, q, vdd / 2, rising=True),
+                                            waves.crossings(t, q, vdd / 2, rising=False)]) if x > t_from]
+        if not edges:
+            raise ValueError("a latch output never takes the new code after PD falls")
+        moved.append(max(edges))
+    return float(rise[0] - max(moved))
 
 
 def measure(finals, runs, vdd):
-    """finals: (vd255, vd0); runs: {name: (t, pd, vd255, vd0)}.
+    """Figures of the wake-up runs.
 
-    Codes 255 (macro xa) and 0 (macro xb); final = each one's awake operating point (CLK held high,
-    PD low), never the end of the run. LSB = (final(255) - final(0)) / 255. For each run (PD falling
-    in the CLK low phase, and just after a rising edge), t_wake = last time |vd - final| > 0.5 LSB,
-    from PD's 50 % fall. t_wake_ns = the largest of the four. The peak is the largest |vd - final|
-    from PD's fall to the end of the run: at least |final| (vd is 0 in power-down), more where the
-    tails recharge from the outputs. The overshoot is the largest excursion beyond final on the far
-    side from vd at PD's fall (0 if none). wake_peak_mv and wake_overshoot_mv are the largest of four.
+    finals: {code: (vp, vn)}, each output's level at the awake operating point of that code.
+    runs: {name: (t, pd, {code: (vp, vn, wakeb, latches)})}, PD falling once in each run.
+    Per run and code: t_wake (last time |vd - final| > 0.5 LSB, from PD's 50 % fall), the
+    excursion of vd outside the band between 0 and final, each output's dip, and the release
+    margin. The summary figures are the worst over every run and code.
     """
-    lsb = (finals[0] - finals[1]) / 255
+    vd_final = {code: vn - vp for code, (vp, vn) in finals.items()}
+    lsb = (vd_final["255"] - vd_final["0"]) / 255
+    if not lsb > 0:
+        raise ValueError("the awake level of code 255 is not above that of code 0")
     out = {}
-    peaks = {}
-    overshoots = {}
-    for name, (t, pd, va, vb) in runs.items():
+    for name, (t, pd, macros) in runs.items():
         fall = waves.crossings(t, pd, vdd / 2, rising=False)
         if len(fall) != 1:
             raise ValueError(f"run {name}: PD falls {len(fall)} times")
-        for code, vd, final in (("255", va, finals[0]), ("0", vb, finals[1])):
-            out[f"t_wake_{name}_{code}_ns"] = settle.settle_time(t, vd, fall[0], t[-1], final, 0.5 * abs(lsb)) * 1e9
-            peaks[f"wake_peak_{name}_{code}_mv"] = peak(t, vd, fall[0], final) * 1e3
-            overshoots[f"wake_overshoot_{name}_{code}_mv"] = overshoot(t, vd, fall[0], final) * 1e3
-            if abs(vd[-1] - final) > 0.5 * abs(lsb):
-                raise ValueError(f"run {name}, code {code}: still {abs(vd[-1] - final) / abs(lsb):.2f} LSB off at the end")
-    out["t_wake_ns"] = max(out.values())
-    out.update(peaks)
-    out["wake_peak_mv"] = max(peaks.values())
-    out.update(overshoots)
-    out["wake_overshoot_mv"] = max(overshoots.values())
+        for code in CODES:
+            vp, vn, wakeb, latches = macros[code]
+            vd = vn - vp
+            final = vd_final[code]
+            if abs(vd[-1] - final) > 0.5 * lsb:
+                raise ValueError(f"run {name}, code {code}: still {abs(vd[-1] - final) / lsb:.2f} LSB off at the end")
+            key = f"{name}_{code}"
+            out[f"t_wake_{key}_ns"] = settle.settle_time(t, vd, fall[0], t[-1], final, 0.5 * lsb) * 1e9
+            out[f"excursion_{key}_mv"] = excursion(t, vd, fall[0], final) * 1e3
+            out[f"dip_ioutp_{key}_mv"] = dip(t, vp, fall[0], finals[code][0]) * 1e3
+            out[f"dip_ioutn_{key}_mv"] = dip(t, vn, fall[0], finals[code][1]) * 1e3
+            out[f"release_{key}_ns"] = release_margin(t, wakeb, latches, fall[0], vdd) * 1e9
+    keys = [f"{name}_{code}" for name in runs for code in CODES]
+    out["t_wake_ns"] = max(out[f"t_wake_{k}_ns"] for k in keys)
+    out["wake_excursion_mv"] = max(out[f"excursion_{k}_mv"] for k in keys)
+    out["wake_dip_ioutp_mv"] = max(out[f"dip_ioutp_{k}_mv"] for k in keys)
+    out["wake_dip_ioutn_mv"] = max(out[f"dip_ioutn_{k}_mv"] for k in keys)
+    out["wake_release_ns"] = min(out[f"release_{k}_ns"] for k in keys)
     out["wake_lsb_mv"] = lsb * 1e3
     return out
 
@@ -59,12 +90,17 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     d = waves.run_dir()
     f = waves.read_wrdata(d / "wake_final.txt", ["an", "ap", "bn", "bp"])
-    finals = (float(f["an"][0] - f["ap"][0]), float(f["bn"][0] - f["bp"][0]))
+    finals = {"255": (float(f["ap"][0]), float(f["an"][0])), "0": (float(f["bp"][0]), float(f["bn"][0]))}
+    names = (["pd", "an", "ap", "bn", "bp", "wa", "wb"] + [f"qa{b}" for b in range(8)]
+             + [f"qb{b}" for b in range(8)])
     runs = {}
-    for name in ("low", "edge"):
-        w = waves.read_wrdata(d / f"wake_{name}.txt", ["pd", "an", "ap", "bn", "bp"])
-        t, pd, an, ap, bn, bp = waves.unique_times(w["scale"], w["pd"], w["an"], w["ap"], w["bn"], w["bp"])
-        runs[name] = (t, pd, an - ap, bn - bp)
+    for name in RUNS:
+        w = waves.read_wrdata(d / f"wake_{name}.txt", names)
+        t, *cols = waves.unique_times(w["scale"], *[w[n] for n in names])
+        v = dict(zip(names, cols))
+        macros = {"255": (v["ap"], v["an"], v["wa"], [v[f"qa{b}"] for b in range(8)]),
+                  "0": (v["bp"], v["bn"], v["wb"], [v[f"qb{b}"] for b in range(8)])}
+        runs[name] = (t, v["pd"], macros)
     for name, value in measure(finals, runs, vdd).items():
         print(f"{name} = {value:.6g}")
 

@@ -13,7 +13,7 @@ module nagsteer_seq (
     logic test_meta, test_sync;
     logic awake_meta, awake_sync;
     logic walk_enable, walk_clock;
-    logic [3:0] state;
+    logic [3:0] state, next_state;
 
     // Synchronise TEST_EN, cleared at once while low and released on the second CLK edge.
     // The first flop samples the pin rather than a constant 1, so that in power-down no flop
@@ -36,16 +36,24 @@ module nagsteer_seq (
         .GCLK(walk_clock)
     );
 
-    // Step the walk from all-off through cell 0 to cell 11 and all-on, and out of illegal states
-    always_ff @(posedge walk_clock or negedge walk_enable)
-        if (!walk_enable)                   state <= ALL_OFF;
-        else if (state >= ALL_ON)           state <= ALL_OFF;
-        else                                state <= state + 4'd1;
+    // Decode a walk state, all-off outside the walk
+    function automatic logic [11:0] cells_of (logic [3:0] walk_state);
+        if (walk_state == ALL_ON)                               return 12'hFFF;
+        else if (walk_state != ALL_OFF && walk_state < ALL_ON) return 12'd1 << (walk_state - 4'd1);
+        else                                                    return 12'h000;
+    endfunction
 
-    // Decode the state, all-off outside the walk
-    always_comb
-        if (state == ALL_ON)                 t = 12'hFFF;
-        else if (state != ALL_OFF && state < ALL_ON) t = 12'd1 << (state - 4'd1);
-        else                                 t = 12'h000;
+    assign next_state = (state >= ALL_ON) ? ALL_OFF : state + 4'd1;
+
+    // Step the walk from all-off through cell 0 to cell 11 and all-on, and out of illegal states.
+    // T is registered from the decoded next state, so no decode hazard reaches the switches.
+    always_ff @(posedge walk_clock or negedge walk_enable)
+        if (!walk_enable) begin
+            state <= ALL_OFF;
+            t     <= 12'h000;
+        end else begin
+            state <= next_state;
+            t     <= cells_of(next_state);
+        end
 
 endmodule

@@ -157,7 +157,7 @@ module nagsteer_seq_tb;
     endtask
 
 `ifndef GATES
-    // Force an illegal state into the register between edges, which must read and go all-off
+    // Force an illegal state into the register between edges, which must go all-off at the next edge
     logic [3:0] forced_state;
 
     task automatic force_illegal (logic [3:0] value);
@@ -165,11 +165,6 @@ module nagsteer_seq_tb;
         force dut.state = forced_state;
         #0.1;
         release dut.state;
-        #0.4;
-        if (t !== 12'h000) begin
-            failures[ILLEGAL]++;
-            $display("%0.1f ns: illegal state %0d: t = %h", $realtime, value, t);
-        end
         hold_edges(1, "illegal", ILLEGAL);
         walk_from(ALL_OFF, 2, "illegal", ILLEGAL);
     endtask
