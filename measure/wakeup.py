@@ -21,9 +21,8 @@ def excursion(t, vd, t_from, final):
     return float(max((v - high).max(initial=0.0), (low - v).max(initial=0.0), 0.0))
 
 
-def dip(t, v, t_from, final):
-    """Largest drop of one output below the lower of its level at t_from and its final level."""
-    floor = min(float(np.interp(t_from, t, v)), final)
+def dip(t, v, t_from, floor):
+    """Largest drop of one output below floor, its full-scale level, from t_from on; 0 if none."""
     return float(max((floor - v[t >= t_from]).max(initial=0.0), 0.0))
 
 
@@ -52,13 +51,15 @@ def measure(finals, runs, vdd):
     finals: {code: (vp, vn)}, each output's level at the awake operating point of that code.
     runs: {name: (t, pd, {code: (vp, vn, wakeb, latches)})}, PD falling once in each run.
     Per run and code: t_wake (last time |vd - final| > 0.5 LSB, from PD's 50 % fall), the
-    excursion of vd outside the band between 0 and final, each output's dip, and the release
-    margin. The summary figures are the worst over every run and code.
+    excursion of vd outside the band between 0 and final, each output's dip below its full-scale
+    level (its lower awake level of the two codes), and the release margin. The summary figures are the worst over every run and code.
     """
     vd_final = {code: vn - vp for code, (vp, vn) in finals.items()}
     lsb = (vd_final["255"] - vd_final["0"]) / 255
     if not lsb > 0:
         raise ValueError("the awake level of code 255 is not above that of code 0")
+    floor_p = min(vp for vp, vn in finals.values())
+    floor_n = min(vn for vp, vn in finals.values())
     out = {}
     for name, (t, pd, macros) in runs.items():
         fall = waves.crossings(t, pd, vdd / 2, rising=False)
@@ -73,8 +74,8 @@ def measure(finals, runs, vdd):
             key = f"{name}_{code}"
             out[f"t_wake_{key}_ns"] = settle.settle_time(t, vd, fall[0], t[-1], final, 0.5 * lsb) * 1e9
             out[f"excursion_{key}_mv"] = excursion(t, vd, fall[0], final) * 1e3
-            out[f"dip_ioutp_{key}_mv"] = dip(t, vp, fall[0], finals[code][0]) * 1e3
-            out[f"dip_ioutn_{key}_mv"] = dip(t, vn, fall[0], finals[code][1]) * 1e3
+            out[f"dip_ioutp_{key}_mv"] = dip(t, vp, fall[0], floor_p) * 1e3
+            out[f"dip_ioutn_{key}_mv"] = dip(t, vn, fall[0], floor_n) * 1e3
             out[f"release_{key}_ns"] = release_margin(t, wakeb, latches, fall[0], vdd) * 1e9
     keys = [f"{name}_{code}" for name in runs for code in CODES]
     out["t_wake_ns"] = max(out[f"t_wake_{k}_ns"] for k in keys)
