@@ -2,7 +2,7 @@ Nagsteer design review
 ======================
 
 Each case found in the review of the plan (R1 to R10), in the second review (S1, S2), in the
-review of the first circuit (C1 to C12) and in that of the top level (T1), with its severity, the
+review of the first circuit (C1 to C12), in that of the top level (T1) and in that of the built specification (B2), with its severity, the
 fix or the reason for none, and the test or run that covers it. Severity: *high* would miss a binding row, *medium* eats a
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
@@ -186,3 +186,13 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        the seqwalk bench does.
      - seqwalk row, every corner. Open (the slow settling stays): 0.013 LSB at worst against
        0.05 with 50 ns states (CI run I); 0.039 LSB with 40 ns states at ss_cold (sim).
+   * - B2
+     - medium
+     - The bias is a loop (IREF, reference legs, PG, VBC, master cascode gate) and no bench
+       showed its loop gain or its step response.
+     - No circuit change. bias_loop bench: T(f) broken at the master cascode's gate in a copy
+       of the bias netlist, voltage and current injection, whole core at code 255, awake and in
+       power-down. iref_step bench: IREF stepped by +10 % and -10 % through the host's mirror.
+     - bias_loop_awake, bias_loop_pd, iref_step_overshoot and iref_step_ringing rows, every
+       corner. Closed (sim): largest \|T\| 0.030 to 0.045, no unity crossing; array current
+       overshoot 0.043 to 0.106 %, no ringing.

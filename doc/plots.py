@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import glitch, linearity, settle, sfdr, waves  # noqa: E402
+from measure import bias_loop, glitch, iref_step, linearity, settle, sfdr, waves  # noqa: E402
 from model import simulate  # noqa: E402
 
 USAGE = "usage: python3 doc/plots.py RUN_FOLDER CORNER OUT_FOLDER"
@@ -146,6 +146,40 @@ def plot_wakeup(folder, vdd, out, label):
     save(fig, out)
 
 
+def plot_bias(loop_folder, step_folder, out, label):
+    """The bias loop's gain awake and in power-down, and the array current after the IREF steps."""
+    f, loops = bias_loop.read_loops(loop_folder)
+    fig, axes = plt.subplots(1, 3, figsize=(10, 3.2))
+    for mode, name in (("awake", "awake"), ("pd", "power-down")):
+        axes[0].loglog(f, np.abs(loops[mode]), label=name)
+        axes[1].semilogx(f, np.degrees(np.unwrap(np.angle(loops[mode]))), label=name)
+    axes[0].set_ylim(1e-6, 1)
+    axes[0].set_ylabel("|T|")
+    axes[1].set_ylabel("phase of T (degrees)")
+    for ax in axes[:2]:
+        ax.set_xlabel("frequency (Hz)")
+        ax.grid(alpha=0.3, which="both")
+    axes[0].legend(fontsize=8)
+    axes[0].set_title("loop gain at the master cascode's gate", fontsize=9)
+
+    # Draw each step as a share of its own move, from the level before it
+    for name in ("up", "down"):
+        final = waves.read_wrdata(step_folder / f"step_final_{name}.txt", iref_step.NAMES)["iout"][0]
+        w = waves.read_wrdata(step_folder / f"step_{name}.txt", iref_step.NAMES)
+        t, iout = waves.unique_times(w["scale"], w["iout"])
+        start = waves.mean_over(t, iout, iref_step.T_STEP - 10e-9, iref_step.T_STEP)
+        sign = "+" if name == "up" else "-"
+        axes[2].plot((t - iref_step.T_STEP) * 1e9, (iout - start) / (final - start), label=f"IREF {sign}10 %")
+    axes[2].set_xlim(-20, 200)
+    axes[2].set_xlabel("time from the IREF step (ns)")
+    axes[2].set_ylabel("array current, share of its step")
+    axes[2].grid(alpha=0.3)
+    axes[2].legend(fontsize=8)
+    axes[2].set_title("code 255, awake", fontsize=9)
+    fig.suptitle(f"Bias loop and reference steps, {label}", fontsize=10)
+    save(fig, out)
+
+
 def plot_spectrum(events_path, out, label):
     """The model's tone spectrum, in dB against the fundamental, from its exact event times."""
     events = simulate.read_columns(events_path, 7)
@@ -176,6 +210,7 @@ def main(folder, corner, out):
     plot_settle(spec / "settle" / corner / "settle.txt", VDD[corner], out / "settle.png", label)
     plot_wakeup(spec / "wakeup" / corner, VDD[corner], out / "wakeup.png", label)
     plot_linearity(spec, out / "linearity.png")
+    plot_bias(spec / "bias_loop" / corner, spec / "iref_step" / corner, out / "bias.png", label)
     events = spec / "model" / f"{corner}_sample_1" / "tone.events"
     plot_spectrum(events, out / "model_spectrum.png", f"{corner}, sample 1")
 

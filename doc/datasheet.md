@@ -57,6 +57,15 @@ buffer is slower than the D path.
 **Output update.** Code k, present at D when CLK rises, reaches the outputs one CLK-to-output
 delay later: 0.76 ns at tt, 1.07 ns at ss_cold, 1.03 ns at ss_hot, 0.62 ns at ff_hot (t_lat of the glitch bench, CI run I).
 
+**Reference current.** The full scale is 255 x IREF, and the output follows a change of IREF
+without ringing. After a step of IREF by +10 % or -10 %, the full-scale current is
+within 0.5 LSB of its new value 40 to 53 ns later, and passes that value by at most 0.11 % of the
+step (iref_step bench, code 255, four corners, signoff sim). The bias's internal loop has a gain
+of at most 0.045 at any frequency, awake and in power-down, far below the unity gain that an
+oscillation would need (bias_loop bench, four corners, signoff sim). The plot shows both at tt.
+
+![bias loop gain and IREF steps, tt](plots/bias.png)
+
 ## Power-up and power-down
 
 **Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current
@@ -90,6 +99,8 @@ value for a few nanoseconds, at every corner (wakeup bench, CI run I). Blank the
 | power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run I |
 | unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run I |
 | SFDR, 19 MHz tone | >= 48 dBc (stretch 54) | 61.3 dBc at worst of 30 samples at each of four corners (ss_cold sample 18), up to 65.1 dBc; model with parameters from the transistors of each sample | model, CI run I |
+| bias loop gain, awake and in power-down | <= 0.5 (project rows) | 0.030 to 0.045, no unity crossing | bias_loop, sim |
+| IREF step of +10 % and -10 %, full-scale current | overshoot <= 10 %, no ringing (project rows) | overshoot 0.043 to 0.106 %, no ringing; within 0.5 LSB after 39.9 to 52.4 ns | iref_step, sim |
 | model glitch against the extracted core | <= 1 (agreement) | 0.11 to 0.18 over four corners; model 0.51 to 0.81 pV.s, extracted 0.59 to 0.87 pV.s | model_glitch, CI run I |
 
 

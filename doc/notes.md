@@ -499,3 +499,44 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   deck load, walk 9 s, eight .ac and the 20 ns transient 28 s, Icarus and the spectrum 9 s,
   from the files' times in the run folder) and 57 s at ss_cold; 30 samples took 12 min 35 s at
   tt and 15 min 56 s at ss_cold on two cores. model_glitch 126 s at tt, most of it benches/glitch.sp (signoff sim, tt).
+
+## Bias loop (review B2; benches bias_loop and iref_step)
+- **What the benches show.** The loop IREF -> reference legs -> PG -> VBC -> master cascode gate
+  never reaches unity gain. Broken at the master cascode's gate on the whole core at code 255,
+  with a voltage and then a current injected there (Middlebrook's double injection), the largest
+  |T| from 10 Hz to 10 GHz is 0.0318, 0.0339, 0.0384 and 0.0298 awake and 0.0360, 0.0409, 0.0447
+  and 0.0297 in power-down at tt, ss_cold, ss_hot and ff_hot: a gain margin of at least 27.0 dB,
+  no unity crossing, so no phase margin exists to print (bias_loop, each corner, signoff sim). At
+  DC T is real and positive, so the feedback is negative. Awake, |T| peaks slightly near 4 to 5
+  MHz (0.0318 against 0.0303 at DC, tt); in power-down the array's 255 gates hang on IREF through
+  the PD tie and |T| falls from about 100 kHz.
+- **Voltage injection alone reads 7 to 15 times high from 1 to 10 GHz**: at 1 GHz, awake, tt,
+  -v(VBC) / v(gate) is 0.0020 where the combined T is 0.00029, the rest being feedthrough of the
+  injection through the master cascode's gate capacitances (bias_loop, tt). The current
+  injection takes it out. Awake, below 10 MHz, the two agree within 1 %; in power-down they
+  differ by 5 % already at 1 MHz.
+- **The reference legs' cascodes close a second path of the other sign.** VBC also drives the
+  gates of the reference-leg cascodes, whose sources move their mirror devices' drains: more VBC,
+  more current out of PG. With those gates moved to the break as well, T at DC is -0.0018 (the two
+  paths nearly cancel, as the legs match the master), and its largest value is 0.057 at 45 MHz
+  awake and 0.018 in power-down (ngspice on a copy of the bias_loop tt run folder, signoff's
+  start-up file, gates of XMKRC and XMBRC also on the break). The rows break the master's gate
+  alone, the loop the plan names.
+- **IREF steps of +10 and -10 %** through the host's pfet mirror (1 ns edges at its input): the
+  array current overshoots by 0.092, 0.043, 0.073 and 0.106 % of its step at tt, ss_cold, ss_hot
+  and ff_hot, does not ring, and is within 0.5 LSB of the new full scale 45.7, 39.9, 52.4 and 50.4
+  ns after the step (iref_step, each corner, signoff sim; the final levels come from operating
+  points at 22 and 18 uA). The array current is judged because the outputs carry it. VBC
+  overshoots its own 25 mV move by 4.0 to 6.1 % and returns over about 100 ns (iref_step, same
+  runs). Cause: PC, the cascode gate of the PG diodes, held by 1.7 pF and set by a 5 uA leg, moves
+  14 mV over about 100 ns, so PG overshoots by 5.9 % and the VBC sections, which
+  have no cascode, follow it (ngspice on a copy of the iref_step tt run folder with PC and PG
+  saved). The VBN outputs share PC with their diodes, so VBN and the array current do not see it
+  (VBN overshoot 0.045 % at most). No change.
+- **The probe never edits the cell.** The bias_loop command reads nagsteer_bias from the netlist
+  that signoff hands it and moves the gate of the one device whose drain is IREF and gate VBC; a
+  bias with none or two such devices stops the bench instead of probing the wrong one. Edits to
+  the bias's logic section pass through unchanged.
+- **Run time**: bias_loop 10 to 18 s of ngspice a corner (four .ac of 181 points, each after its
+  own operating point), iref_step 38 to 51 s (two operating points, two 600 ns transients),
+  from the run folders' file times, two runs sharing the machine.
