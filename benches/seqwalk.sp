@@ -10,16 +10,14 @@ Iiref vrefs iref 20u
 Vhost vhost 0 {vdd}
 Vlow host_low 0 0
 
-* tester clock: 18 slow pulses for the walk, rising at 20 ns + 50 ns * j, so each state holds
-* 50 ns and settles to its DC level; then 100 MHz from 905 ns for the PD and TEST_EN pulses
-Vslow host_slow 0 PULSE(0 {vdd} 20n 50p 50p 24.95n 50n 18)
-Vfast host_clk host_slow PULSE(0 {vdd} 905n 50p 50p 4.95n 10n)
+* tester clock: 100 MHz, rising at 20 ns + 10 ns * j, so each walk state holds one period
+Vclk host_clk 0 PULSE(0 {vdd} 20n 50p 50p 4.95n 10n)
 xhclk host_clk clk 0 host_clock
 
-* TEST_EN rises at 46 ns and drops for one period at 1021 ns; PD pulses from 921 to 961 ns;
+* TEST_EN rises at 46 ns and drops for one period at 386 ns; PD pulses from 266 to 306 ns;
 * each moves 1 ns after a falling CLK edge
-Vten host_ten 0 PWL(0 0 45.975n 0 46.025n {vdd} 1020.975n {vdd} 1021.025n 0 1030.975n 0 1031.025n {vdd})
-Vpd host_pd 0 PWL(0 0 920.975n 0 921.025n {vdd} 960.975n {vdd} 961.025n 0)
+Vten host_ten 0 PWL(0 0 45.975n 0 46.025n {vdd} 385.975n {vdd} 386.025n 0 395.975n 0 396.025n {vdd})
+Vpd host_pd 0 PWL(0 0 265.975n 0 266.025n {vdd} 305.975n {vdd} 306.025n 0)
 xhten host_ten ten vhost 0 host_logic
 xhpd host_pd pd vhost 0 host_logic
 xhd0 host_low d0 vhost 0 host_logic
@@ -41,7 +39,7 @@ Cln vdd ioutn 2p
 .control
 set wr_singlescale
 save v(clk) v(ten) v(pd) v(ioutn) v(ioutp) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11)
-tran 20p 1100n 0 500p
+tran 20p 460n 0 200p
 wrdata seqwalk.txt v(clk) v(ten) v(pd) v(ioutn) v(ioutp) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11)
 .endc
 .end

@@ -34,8 +34,10 @@ xht9 host_low t9 vhost 0 host_logic
 xht10 host_low t10 vhost 0 host_logic
 xht11 host_low t11 vhost 0 host_logic
 
-* every bit 0 (edges 0,1) 1 (edges 2,3,4) 0 (edges 5,6,7); D moves 1 ns after a falling CLK edge
-Vd host_d 0 PWL(0 0 30.975n 0 31.025n {vdd} 60.975n {vdd} 61.025n 0)
+* every bit 0 (edges 0,1) 1 (edges 2,3,4) 0 (edges 5,6,7); D moves 1 ns after a falling CLK edge;
+* sd sets D for the awake operating points
+.param sd=0
+Vd host_d 0 DC {vdd*sd} PWL(0 0 30.975n 0 31.025n {vdd} 60.975n {vdd} 61.025n 0)
 xhd0 host_d d0 vhost 0 host_logic
 xhd1 host_d d1 vhost 0 host_logic
 xhd2 host_d d2 vhost 0 host_logic
@@ -69,5 +71,15 @@ let up = (gate_up - clk_up) * 1e12
 let down = (gate_down - clk_down) * 1e12
 let worst = (up + down + abs(up - down)) / 2
 echo "clk_gate_ps = $&worst"
+
+* awake operating points of codes 255 and 0, CLK held high: the finals of the steps
+alterparam sd = 1
+reset
+op
+wrdata settle_255.txt v(ioutn) v(ioutp)
+alterparam sd = 0
+reset
+op
+wrdata settle_0.txt v(ioutn) v(ioutp)
 .endc
 .end

@@ -34,23 +34,23 @@ xhd7 host_d7 d7 vhost 0 host_logic
 * DC state of the test pins for the operating points; 0 during the run
 .param sten=0 s0=0 s1=0 s2=0 s3=0 s4=0 s5=0 s6=0 s7=0 s8=0 s9=0 s10=0 s11=0
 
-* test mode: TEST_EN rises at 71 ns and falls at 131 ns; T moves 0.3 ns after a rising CLK edge, as
+* test mode: TEST_EN rises at 71 ns and falls at 136 ns; T moves 0.3 ns after a rising CLK edge, as
 * the sequencer's flops drive it: all-on at 85.3 ns, all-off, cell 6 alone, cell 7 alone, all-on,
 * and all-off 0.3 ns after TEST_EN falls (the sequencer's clear)
-Vten host_ten 0 DC {vdd*sten} PWL(0 0 70.975n 0 71.025n {vdd} 130.975n {vdd} 131.025n 0)
+Vten host_ten 0 DC {vdd*sten} PWL(0 0 70.975n 0 71.025n {vdd} 135.975n {vdd} 136.025n 0)
 xhten host_ten ten vhost 0 host_logic
-Vt0 host_t0 0 DC {vdd*s0} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt1 host_t1 0 DC {vdd*s1} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt2 host_t2 0 DC {vdd*s2} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt3 host_t3 0 DC {vdd*s3} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt4 host_t4 0 DC {vdd*s4} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt5 host_t5 0 DC {vdd*s5} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt6 host_t6 0 DC {vdd*s6} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 105.275n 0 105.325n {vdd} 115.275n {vdd} 115.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt7 host_t7 0 DC {vdd*s7} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 115.275n 0 115.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt8 host_t8 0 DC {vdd*s8} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt9 host_t9 0 DC {vdd*s9} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt10 host_t10 0 DC {vdd*s10} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
-Vt11 host_t11 0 DC {vdd*s11} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 131.275n {vdd} 131.325n 0)
+Vt0 host_t0 0 DC {vdd*s0} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt1 host_t1 0 DC {vdd*s1} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt2 host_t2 0 DC {vdd*s2} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt3 host_t3 0 DC {vdd*s3} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt4 host_t4 0 DC {vdd*s4} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt5 host_t5 0 DC {vdd*s5} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt6 host_t6 0 DC {vdd*s6} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 105.275n 0 105.325n {vdd} 115.275n {vdd} 115.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt7 host_t7 0 DC {vdd*s7} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 115.275n 0 115.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt8 host_t8 0 DC {vdd*s8} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt9 host_t9 0 DC {vdd*s9} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt10 host_t10 0 DC {vdd*s10} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
+Vt11 host_t11 0 DC {vdd*s11} PWL(0 0 85.275n 0 85.325n {vdd} 95.275n {vdd} 95.325n 0 125.275n 0 125.325n {vdd} 136.275n {vdd} 136.325n 0)
 xht0 host_t0 t0 vhost 0 host_logic
 xht1 host_t1 t1 vhost 0 host_logic
 xht2 host_t2 t2 vhost 0 host_logic
@@ -75,7 +75,7 @@ Cln vdd ioutn 2p
 set wr_singlescale
 save v(clk) v(ten) v(ioutn) v(ioutp) v(t0) v(t6) v(t7) v(d0) v(d7)
 save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11)
-tran 5p 145n 0 20p
+tran 5p 150n 0 20p
 wrdata tails.txt v(clk) v(ten) v(ioutn) v(ioutp) v(t0) v(t6) v(t7) v(d0) v(d7) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11)
 
 * DC level of each test-mode state: all-off, all-on, cell 6 alone, cell 7 alone

@@ -60,16 +60,19 @@ def plot_glitch(path, vdd, out, label):
 
 def plot_settle(path, vdd, out, label):
     t, vd, edges, codes, period = load(path, vdd)
-    figures = settle.measure(t, vd, edges, codes, period)
+    finals = {}
+    for name, code in (("up", 255), ("down", 0)):
+        dc = waves.read_wrdata(Path(path).parent / f"settle_{code}.txt", ["ioutn", "ioutp"])
+        finals[name] = float(dc["ioutn"][0] - dc["ioutp"][0])
+    figures = settle.measure(t, vd, edges, codes, period, finals)
     lsb = figures["lsb_mv"] * 1e-3
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
 
     # Draw each full-scale step against its final band
-    for ax, (first, second, key) in zip(axes, ((0, 255, "t_settle_up_ns"), (255, 0, "t_settle_down_ns"))):
+    for ax, (first, second, key, final) in zip(axes, ((0, 255, "t_settle_up_ns", finals["up"]),
+                                                       (255, 0, "t_settle_down_ns", finals["down"]))):
         i = next(k for k in range(1, len(codes)) if codes[k - 1] == first and codes[k] == second)
         t_e = edges[i]
-        t_end = t_e + 3 * period
-        final = waves.mean_over(t, vd, t_end - period, t_end)
         span = (t >= t_e - 0.5e-9) & (t <= t_e + 6e-9)
         x = (t[span] - t_e) * 1e9
         ax.plot(x, (vd[span] - final) / abs(lsb), label="vd - final")

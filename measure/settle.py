@@ -21,23 +21,25 @@ def settle_time(t, vd, t_edge, t_end, final, band):
     return float(tt[i] - t_edge)
 
 
-def measure(t, vd, edges, codes, period, hold=3):
+def measure(t, vd, edges, codes, period, finals, hold=3):
     """Settling figures of the 0 -> 255 -> 0 steps, each held `hold` periods.
 
-    final = mean of vd over the last period of the hold; t_settle = last time |vd - final| >
-    0.5 LSB, from the clock edge; the larger direction. LSB = (vd(255) - vd(0)) / 255 from the
-    two finals of the same run.
+    finals: {"up": vd at code 255, "down": vd at code 0}, from awake operating points. t_settle =
+    last time |vd - final| > 0.5 LSB, from the clock edge; the larger direction. LSB = (vd(255) -
+    vd(0)) / 255 from the two finals. The mean of vd over the last period of each hold is printed
+    against its final, so a slow tail that a late mean would absorb shows.
     """
     ups = [i for i in range(1, len(codes)) if codes[i - 1] == 0 and codes[i] == 255]
     downs = [i for i in range(1, len(codes)) if codes[i - 1] == 255 and codes[i] == 0]
     if not (ups and downs):
         raise ValueError(f"the code sequence lacks 0->255 or 255->0: {list(codes)}")
     res = {}
-    finals = {}
+    lsb = (finals["up"] - finals["down"]) / 255
+    if not lsb > 0:
+        raise ValueError("the final of code 255 is not above that of code 0")
     for name, i in (("up", ups[0]), ("down", downs[0])):
         t_end = edges[i] + hold * period
-        finals[name] = waves.mean_over(t, vd, t_end - period, t_end)
-    lsb = (finals["up"] - finals["down"]) / 255
+        res[f"hold_gap_{name}_lsb"] = (waves.mean_over(t, vd, t_end - period, t_end) - finals[name]) / lsb
     for name, i in (("up", ups[0]), ("down", downs[0])):
         t_end = edges[i] + hold * period
         res[f"t_settle_{name}_ns"] = settle_time(t, vd, edges[i], t_end, finals[name], 0.5 * abs(lsb)) * 1e9
@@ -52,7 +54,11 @@ def main():
     t, clk, vn, vp, *bits = waves.unique_times(w["scale"], w["clk"], w["ioutn"], w["ioutp"], *[w[f"d{b}"] for b in range(8)])
     edges, codes = waves.codes_at_edges(t, clk, bits, vdd)
     period = float(np.median(np.diff(edges)))
-    for name, value in measure(t, vn - vp, edges, codes, period).items():
+    finals = {}
+    for name, code in (("up", 255), ("down", 0)):
+        dc = waves.read_wrdata(waves.run_dir() / f"settle_{code}.txt", ["ioutn", "ioutp"])
+        finals[name] = float(dc["ioutn"][0] - dc["ioutp"][0])
+    for name, value in measure(t, vn - vp, edges, codes, period, finals).items():
         print(f"{name} = {value:.6g}")
 
 

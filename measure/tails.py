@@ -8,6 +8,7 @@ from measure import skew, waves
 
 SETTLE = 9.7e-9
 MERGE = 0.5e-9
+BEFORE = 1e-9
 STATES = ("off", "on", "c6", "c7", "service")
 
 
@@ -38,12 +39,24 @@ def state_after(t, ten, t0, t6, t7, when, vdd):
     return names[pattern]
 
 
+def step_dip(t, tail, t_step, span):
+    """Largest drop of a tail below its mean over BEFORE ahead of a step, over span after it.
+
+    Test-mode steps follow each other within a period, so the level one period earlier may
+    itself be a transient: the reference is the level just before the step.
+    """
+    level = waves.mean_over(t, tail, t_step - BEFORE, t_step)
+    grid = np.linspace(t_step, t_step + span, 20001)
+    return float(max(np.max(level - np.interp(grid, t, tail)), 0.0))
+
+
 def measure(t, vd, tails, codes_edges, ten, t0, t6, t7, levels, vdd, period):
     """Figures of the tails bench.
 
     tails: the twelve tail voltages; codes_edges: (edges, codes) of the service part; levels: the
     DC level of vd in each state (off, on, c6, c7, service). Dips are each tail's drop below its
-    own level one period earlier (skew.tail_dip); a test-mode state is read SETTLE after its step,
+    own level one period earlier at the carry (skew.tail_dip), and below its level just before a
+    test-mode step over the period after it (step_dip); a test-mode state is read SETTLE after its step,
     10 ns after the CLK edge that launched it.
     """
     if len(tails) != 12:
@@ -67,7 +80,7 @@ def measure(t, vd, tails, codes_edges, ten, t0, t6, t7, levels, vdd, period):
     errors, dips = [], []
     for j, t_step in enumerate(steps):
         name = f"{j}_{state_after(t, ten, t0, t6, t7, t_step + 1e-9, vdd)}"
-        dip = max(skew.tail_dip(t, tail, t_step, period) for tail in tails)
+        dip = max(step_dip(t, tail, t_step, period) for tail in tails)
         read = t_step + SETTLE
         if read > t[-1]:
             raise ValueError(f"step {name} ends after the record")

@@ -37,6 +37,7 @@ def test_walk_reconstructs_superposable_dac_exactly():
     vd, walk = superposable_dac(np.random.default_rng(1))
     out = linearity.measure(vd, walk)
     assert out["walk_error_lsb"] < 1e-9
+    assert out["walk_inl_error_lsb"] < 1e-9
     assert out["dnl_lsb"] > 0.05   # the mismatch is seen, and the walk agrees with it
     assert out["walk_span_lsb"] == pytest.approx(255, rel=1e-9)
 
@@ -64,3 +65,32 @@ def test_gray_order_is_put_back_in_code_order():
     # one bit moves a step: neighbours in the sweep differ in exactly one bit
     gray = codes ^ (codes >> 1)
     assert all(bin(int(a) ^ int(b)).count("1") == 1 for a, b in zip(gray[:-1], gray[1:]))
+
+
+def test_walk_inl_takes_its_lsb_from_all_on():
+    """An all-on level 1 % high scales INL'(k) by 1/1.01: at the code k where the sweep's INL is
+    largest the error is about k / 101, against none with the true all-on level."""
+    vd, walk = superposable_dac(np.random.default_rng(3))
+    walk = walk.copy()
+    walk[13] = walk[0] + 1.01 * (walk[13] - walk[0])
+    out = linearity.measure(vd, walk)
+    assert out["walk_error_lsb"] < 1e-9
+    k = np.arange(256)
+    assert out["walk_inl_error_lsb"] == pytest.approx(np.max(np.abs(k / 101.0)), rel=0.02)
+
+
+def test_walk_inl_sees_non_superposition():
+    vd, walk = superposable_dac(np.random.default_rng(2))
+    lsb = (vd[-1] - vd[0]) / 255
+    vd = vd.copy()
+    vd[100:200] += 0.15 * lsb
+    out = linearity.measure(vd, walk)
+    assert out["walk_inl_error_lsb"] == pytest.approx(0.15, abs=0.01)
+
+
+def test_walk_inl_with_all_on_below_all_off_fails():
+    vd, walk = superposable_dac(np.random.default_rng(4))
+    walk = walk.copy()
+    walk[13] = walk[0] - 0.1
+    with pytest.raises(ValueError):
+        linearity.measure(vd, walk)
