@@ -90,6 +90,6 @@ XMW2P N4 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMW3N WN N4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ buffer
 XMW3P WN N4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ buffer
 XMW5N WAKEB WN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives 24 test-select gates and the WAKEB line
-XMW5P WAKEB WN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up: WAKEB rises over ~10 ns (tt), so the test selects let the off-going switches go one by one and their gate charge on the output is spread (wake_excursion 60 mV with W=4 L=0.15 at ss_cold)
+XMW5P WAKEB WN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak: WAKEB ramps up, so the off-going switches let go one after another and spread their gate charge (W=4 L=0.15: 60 mV excursion at ss_cold)
 .ends nagsteer_bias
 
