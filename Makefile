@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= /tmp/nagsteer-pip-cache
 
-.PHONY: all signoff swcore test pytest seq flow array layout extracted crossings
+.PHONY: all signoff swcore test pytest seq flow array layout extracted crossings margin-samples
 
 all: signoff
 
@@ -69,3 +69,18 @@ crossings: $(PY) extracted
 	  wait; \
 	done
 	grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
+
+# Run the margin bench over the 30 mismatch samples at ss_hot once (outside CI); the table lands in
+# build/margin. MARGIN_CONFIG names the configuration it extends.
+MARGIN_CONFIG ?= signoff/nagsteer.toml
+margin-samples: $(PY) extracted
+	rm -rf build/margin
+	mkdir -p build/margin
+	{ echo 'include = "$(MARGIN_CONFIG)"'; echo '[[spec]]'; \
+	  echo 'name = "margin_samples"'; echo 'figure = "margin.margin_min_mv"'; echo 'min = 100.0'; \
+	  echo 'unit = "mV"'; echo 'samples = 30'; echo 'corners = ["ss_hot"]'; \
+	  echo 'reason = "the corner with the least headroom, once outside CI"'; \
+	  echo 'about = "smallest vds - vdsat of the current path, worst of 30 mismatch samples"'; } > build/margin/margin.toml
+	signoff sim build/margin/margin.toml margin --corner ss_hot --samples 30 -j $(MARGIN_JOBS) --out build/margin/run > build/margin/margin.log 2>&1 || { tail -n 20 build/margin/margin.log; exit 1; }
+	grep "margin" build/margin/margin.log
+MARGIN_JOBS ?= 4
