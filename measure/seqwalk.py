@@ -1,14 +1,11 @@
 """Weight walk made by the sequencer at transistor level"""
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import waves
-from model.characterise import circuit_text, run_ngspice, without_includes
+from measure import decks, waves
 
-ROOT = Path(__file__).resolve().parent.parent
 T_NAMES = [f"t{i}" for i in range(12)]
 NAMES = ["clk", "ten", "pd", "ioutn", "ioutp"] + T_NAMES
 ALL_ON = 13
@@ -113,19 +110,12 @@ def measure(t, w, reference, vdd):
             "seqwalk_misses": misses, "seqwalk_states": len(errors), "seqwalk_lsb_mv": lsb * 1e3}
 
 
-def deck(name, header, netlist):
-    """A bench deck on the configured models and cells, with the host drivers and the wiring levels."""
-    title, *body = (ROOT / "benches" / name).read_text().splitlines()
-    wiring = without_includes(ROOT / "cells" / "nagsteer.spice")
-    return "\n".join([title, circuit_text(header, netlist), wiring, *body]) + "\n"
-
-
 def simulate(name, folder):
     """Run one deck in the run folder; a failed simulation stops the bench."""
     path = folder / name
-    path.write_text(deck(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    path.write_text(decks.bench_deck(name, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top=True))
     print(f"seqwalk: running {name}", flush=True)
-    run_ngspice(path, folder / (name + ".log"))
+    decks.run_ngspice(path, folder / (name + ".log"))
 
 
 def main():

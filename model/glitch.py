@@ -5,35 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import glitch, waves
+from measure import decks, glitch, waves
 from model import characterise, simulate
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def glitch_deck(header, netlist):
-    """benches/glitch.sp on signoff's models and cells, as the glitch bench runs it."""
-    out = []
-    for line in (ROOT / "benches" / "glitch.sp").read_text().splitlines():
-        lower = line.lower()
-        if lower.startswith(".lib"):
-            continue
-        if lower.startswith(".param vdd"):
-            continue
-        if lower.startswith(".include") and "nagsteer_core" in lower:
-            out.append(characterise.circuit_text(header, netlist))
-            continue
-        if lower.startswith(".include") and "host.spice" in lower:
-            continue
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def extracted_glitch(folder, header, netlist, vdd):
     path = Path(folder) / "glitch.sp"
-    path.write_text(glitch_deck(header, netlist))
+    path.write_text(decks.bench_deck("glitch.sp", header, netlist))
     print(f"model_glitch: running the transistor glitch deck ({path})", flush=True)
-    characterise.run_ngspice(path, Path(folder) / "glitch.log")
+    decks.run_ngspice(path, Path(folder) / "glitch.log")
     names = ["clk", "ioutn", "ioutp"] + [f"d{b}" for b in range(8)]
     w = waves.read_wrdata(Path(folder) / "glitch.txt", names)
     t, clk, vn, vp, *bits = waves.unique_times(w["scale"], *[w[n] for n in names])
@@ -47,10 +27,24 @@ def agreement(model, extracted):
     return abs(model - extracted) / max(0.25 * abs(extracted), 0.5)
 
 
+def model_dynamics(folder, binary, params, p):
+    """The model's wake-up and test-mode figures, by the measures of the transistors' records."""
+    empty, full = characterise.output_sides(p, p["vdd"])
+    vd_on = p["vdd"] - full["level"]
+    lsb = 2 * vd_on / 255
+    t, vd, t_pd = simulate.wake(folder, binary, params)
+    out = characterise.wake_figures(t, vd, t_pd, vd_on, lsb)
+    t, vd, edges = simulate.test_steps(folder, binary, params)
+    out.update(characterise.test_figures(t, vd, edges, (vd_on, -vd_on), lsb))
+    return out
+
+
 def main():
     folder = waves.run_dir()
-    params = characterise.parameters_from_signoff(folder)
+    params, p = characterise.parameters_from_signoff(folder, with_dynamics=True)
     binary = simulate.compile_model(folder)
+    for name, value in model_dynamics(folder, binary, params, p).items():
+        print(f"model_{name} = {value:.6g}")
     dnl, inl = simulate.static_linearity(folder, binary, params)
     print(f"model_dnl_lsb = {dnl:.6g}")
     print(f"model_inl_lsb = {inl:.6g}")

@@ -52,6 +52,32 @@ module nagsteer_model_tb;
     $finish;
   end
 
+  // Apply the pin changes of an optional file, one a line: time (ps), PD, TEST_EN, T.
+  initial begin
+    string pins_path;
+    integer file, got, pd_level, test_level, t_value;
+    real when;
+    if ($value$plusargs("pins=%s", pins_path)) begin
+      file = $fopen(pins_path, "r");
+      if (file == 0) $fatal(1, "nagsteer_model_tb: cannot open %s", pins_path);
+      while (!$feof(file)) begin
+        got = $fscanf(file, "%g %d %d %d", when, pd_level, test_level, t_value);
+        if (got == 4) begin
+          if (when < $realtime || t_value < 0 || t_value > 4095 || pd_level < 0 || pd_level > 1
+              || test_level < 0 || test_level > 1)
+            $fatal(1, "nagsteer_model_tb: %s: a pin change out of order or out of range", pins_path);
+          #(when - $realtime);
+          pd = pd_level;
+          test_en = test_level;
+          t = t_value;
+        end else if (!$feof(file)) begin
+          $fatal(1, "nagsteer_model_tb: %s: unreadable text", pins_path);
+        end
+      end
+      $fclose(file);
+    end
+  end
+
   // Write the outputs at a fixed step.
   initial begin
     #1;

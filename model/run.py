@@ -7,7 +7,7 @@ from model import characterise, simulate
 
 def main():
     folder = waves.run_dir()
-    params = characterise.parameters_from_signoff(folder)
+    params, _ = characterise.parameters_from_signoff(folder)
     print("model: running the tone on Icarus", flush=True)
     binary = simulate.compile_model(folder)
     value, spur = simulate.tone(folder, binary, params)

@@ -14,6 +14,10 @@ RECORD_CLOCKS = 2048
 TONE_BIN = 389
 LEAD_CLOCKS = 4
 GLITCH_CODES = [0, 0, 255, 255, 127, 127, 128, 128, 127, 127]
+PD_FALL = 37.5e-9
+WAKE_CLOCKS = 16
+TEST_STEPS = (10e-9, 60e-9)
+TEST_CLOCKS = 12
 
 
 def compile_model(folder):
@@ -26,14 +30,18 @@ def compile_model(folder):
     return binary
 
 
-def run_model(folder, binary, params, codes, name, samples=False, sample_ps=1):
-    """Run the bench on a code list; return the events file and, if asked, the samples file
-    (the outputs every sample_ps, the model's own step)."""
+def run_model(folder, binary, params, codes, name, samples=False, sample_ps=1, pins=None):
+    """Run the bench on a code list, and pin changes (time in s, PD, TEST_EN, T) if given; return
+    the events file and, if asked, the samples file (the outputs every sample_ps, the model's own step)."""
     folder = Path(folder)
     codes_path = folder / f"{name}.codes"
     codes_path.write_text("\n".join(str(int(c)) for c in codes) + "\n")
     events = folder / f"{name}.events"
     args = ["vvp", "-n", str(binary), f"+codes={codes_path}", f"+events={events}"]
+    if pins is not None:
+        pins_path = folder / f"{name}.pins"
+        pins_path.write_text("".join(f"{when * 1e12:.3f} {pd:d} {test:d} {t:d}\n" for when, pd, test, t in pins))
+        args.append(f"+pins={pins_path}")
     if not samples:
         # the events carry the waveform exactly; the outputs' own step only sets the ports' refresh
         args.append("+step_ps=1000")
@@ -140,3 +148,22 @@ def static_linearity(folder, binary, params):
     inl = (vd - vd[0]) / lsb - np.arange(256)
     dnl = np.diff(vd) / lsb - 1
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
+def wake(folder, binary, params):
+    """The model waking at code 255: PD high from the start, falling in the CLK low phase.
+    Returns time, vd and PD's fall."""
+    pins = [(0.0, 1, 0, 0), (PD_FALL, 0, 0, 0)]
+    _, samples = run_model(folder, binary, params, [255] * WAKE_CLOCKS, "wake", samples=True, sample_ps=10,
+                           pins=pins)
+    data = read_columns(samples, 3)
+    return data[:, 0] * 1e-12, data[:, 2] - data[:, 1], PD_FALL
+
+
+def test_steps(folder, binary, params):
+    """The model in test mode from all-off to all-on and back. Returns time, vd and the two T edges."""
+    pins = [(0.0, 0, 1, 0), (TEST_STEPS[0], 0, 1, 4095), (TEST_STEPS[1], 0, 1, 0)]
+    _, samples = run_model(folder, binary, params, [0] * TEST_CLOCKS, "test", samples=True, sample_ps=10,
+                           pins=pins)
+    data = read_columns(samples, 3)
+    return data[:, 0] * 1e-12, data[:, 2] - data[:, 1], np.array(TEST_STEPS)
