@@ -2,7 +2,8 @@ Nagsteer design review
 ======================
 
 Each case found in the review of the plan (R1 to R10), in the second review (S1, S2), in the
-review of the first circuit (C1 to C12) and in that of the top level (T1), with its severity, the
+review of the first circuit (C1 to C12), in that of the top level (T1) and in that of the built
+specification (B4, B7, the model's cases), with its severity, the
 fix or the reason for none, and the test or run that covers it. Severity: *high* would miss a binding row, *medium* eats a
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
@@ -186,3 +187,31 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        the seqwalk bench does.
      - seqwalk row, every corner. Open (the slow settling stays): 0.013 LSB at worst against
        0.05 with 50 ns states (CI run I); 0.039 LSB with 40 ns states at ss_cold (sim).
+   * - B4
+     - medium
+     - In a sampled run the model's cell delays and switch charges came from probe copies of the
+       switches that drew their own mismatch; cells 8 to 11 took the mean conductance and
+       capacitance of cells 5 to 7.
+     - The characterisation reads each cell's own switches in the extracted core: its channel
+       current, and a 0 V sense in series at its output for the switch charge; each cell's
+       conductance and capacitance from its own IOUTP switch on and off by .ac at codes 127 and 128.
+     - measure/tests/test_model.py (switches found, signed and sensed; each cell its own
+       admittance; a missing switch fails); model bench. Closed: the probes moved a cell's delay by
+       at most 7 ps and a 32-unit cell's by at most 3.2 ps; sample 18's bit-7 rise/fall
+       differences are the cells' own (33.8 and 41.8 ps), sfdr 61.31 dBc (ss_cold, samples 1 to 4
+       and 18, design notes). The size of those differences comes from the merged extraction,
+       which gives a cell's slices one mismatch draw (design notes).
+   * - B7
+     - medium
+     - The model restored every switch at once when PD fell, and moved test-mode cells as in
+       service: a system simulation showed neither the wake-up excursion and time nor test-mode
+       settling.
+     - Forms in the model: a delay and four settling terms on both outputs, fitted by model_glitch
+       to a wake-up from power-down and to test-mode steps of the transistors at each corner.
+     - measure/tests/test_model.py (the model follows a known form exactly, a short PD pulse
+       restarts the wake, each test step its own form, a known form is fitted back, garbled forms
+       fail); model_glitch prints both sides. Closed: the model's wake-up time within 1.4 ns of
+       the transistors' (33 to 48 ns) at four corners, its peak within 3 % at tt, ss_cold and
+       ff_hot and 22 % high at ss_hot, its test-mode error 10 ns after a step within 0.12 LSB
+       (sim, four corners). The redesigned wake-up circuit needs only the fit rerun.
+

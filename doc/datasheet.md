@@ -204,8 +204,7 @@ and for records too long for the transistors, such as the SFDR tone. It runs on 
 | ioutp, ioutn | real, output | single-ended output voltages in volts, each on 50 ohm and 2 pF to VDD |
 
 The latches are transparent while clk is high and closed while pd is high. Each cell moves its
-rise or fall delay after its latch (or its t bit in test mode) changes, and pd opens every
-switch at once. Each output follows
+rise or fall delay after its latch changes, and pd opens every switch at once. Each output follows
 
     G = 1 / 50 ohm + sum of the on cells' conductance
     C = 2 pF + c_fixed + sum of the on cells' capacitance
@@ -215,10 +214,43 @@ where I is the sum of the on cells' currents. A cell that switches also draws it
 charge through the switches' capacitances, which steps each output by -q / C. The single-ended
 bow of the transfer, INL = R_L 2^(2N) / (4 Z0), follows from the cells' conductance.
 
+Mode changes follow forms fitted to the transistors. When pd falls, every cell stays off for the
+wake form's delay and then comes back; when a t bit moves a cell in test mode, the cell moves the
+test form's delay after the t edge (test_rise toward IOUTP, test_fall toward IOUTN). From then,
+with s the time since the move, a cell of current I sinks
+
+    I (1 - sum a_j e^(-s / tau_j))   on the output it steers to
+    I sum b_j e^(-s / tau_j)         on the other output
+
+with four terms j, each passed exactly through the output's pole. The wake form carries the
+recharge of the tails and the recovery of the bias, the test forms the slow tail of the test
+path. A pd pulse shorter than the wake delay restarts it. Without forms a cell wakes at once and
+moves in test mode 650 ps after its t bit.
+
+Each pair below is transistors / model, at code 255 for the wake-up and from all-off to all-on
+and back for test mode:
+
+| corner | wake-up to 0.5 LSB, ns | wake-up peak of \|vd - final\|, mV | test-mode settling to 0.5 LSB, rise, ns | fall, ns | test-mode error 10 ns after a step, LSB |
+|---|---|---|---|---|---|
+| tt | 37.76 / 37.96 | 698.8 / 692.6 | 2.23 / 2.27 | 2.25 / 2.12 | 0.109 / 0.108 |
+| ss_cold | 44.29 / 44.28 | 521.2 / 511.0 | 16.55 / 16.84 | 12.14 / 11.62 | 1.19 / 1.07 |
+| ss_hot | 48.25 / 49.59 | 496.2 / 604.8 | 6.48 / 4.40 | 3.08 / 2.96 | 0.358 / 0.315 |
+| ff_hot | 32.91 / 33.60 | 839.1 / 867.4 | 1.85 / 1.63 | 1.52 / 1.58 | 0.013 / 0.012 |
+
+These are from the model_glitch bench (signoff sim, one corner each, on the circuit of this
+release), which runs the wake-up and test-mode steps on the transistors, fits the forms and runs
+the model through the same steps. The model's largest misses are at ss_hot: its wake-up peak is
+22 % high and its test-mode rise settles 2.1 ns early, with the error 10 ns after the step within
+0.05 LSB.
+
 Give the parameters with `+params=FILE`: lines `vdd`, `r_load`, `c_load` and `c_fixed` with one
 number each, and one line a cell:
 
     cell K current_A rise_ps fall_ps conductance_S capacitance_F qp_rise_C qn_rise_C qp_fall_C qn_fall_C
+
+and, if wanted, one line a form (wake, test_rise or test_fall), its delay and four terms:
+
+    form NAME delay_ps tau1_ps a1 b1 tau2_ps a2 b2 tau3_ps a3 b3 tau4_ps a4 b4
 
 Without a file the model has ideal weights (20 uA a unit), 650 ps delays, no output conductance
 and no switch charge. A garbled or incomplete file stops the simulation. `+events=FILE` writes
@@ -232,9 +264,13 @@ bin 7, is that of an ideal 8-bit quantiser on the same tone (64.99 dBc), so the 
 delays and output impedance add little to it at tt.
 
 The model and model_glitch benches write this file from the transistors at their corner and
-sample (model/characterise.py): weights from the test-mode walk, delays and charges from a 127 ->
-128 -> 127 transient through clkgen, the latches and the extracted core, and each cell's
-conductance and capacitance from .ac at IOUTP at mid-scale.
+sample (model/characterise.py): weights from the test-mode walk; each cell's delays and switch
+charges from a 127 -> 128 -> 127 transient through clkgen, the latches and the extracted core,
+read from the cell's own switches (a 0 V sense in series with each switch at its output, and the
+switch's own channel current); each cell's conductance and capacitance from .ac at IOUTP, as the
+admittance into its own IOUTP switch on (at code 127 for cells 0 to 7, at 128 for cells 8 to 11)
+less that off. The model_glitch bench adds the forms, fitted to a wake-up from power-down at code
+255 (PD falling in the CLK low phase) and to test-mode steps from all-off to all-on and back.
 
 ## Layout
 

@@ -491,11 +491,95 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   below what the quantisation shows. Not mended. At ss_cold the worst of 30 samples (sample 18)
   gives 61.32 dBc, its spur the second harmonic (bin 778): there the bit-7 cells fall 1 to 41 ps
   after they rise (C8 956 and 990 ps, C11 965 and 1006 ps), an even-order error, against 65.0
-  dBc at sample 1 with the same spread. The row holds with 13 dB to spare. The delays are read
-  from the probe copies, and under mismatch each probe draws its own threshold, which moves the
-  centroid of its current as it moved Z0 above: how much of the 41 ps is the probes and how much
-  the switches was not separated, so the sampled delays may make the SFDR pessimistic.
+  dBc at sample 1 with the same spread. The row holds with 13 dB to spare. These delays were read
+  from probe copies of the switches; the next two notes separate the probes from the cells.
 - **Run time** (one core each, two runs sharing the machine): model 58 s a sample at tt (12 s
   deck load, walk 9 s, eight .ac and the 20 ns transient 28 s, Icarus and the spectrum 9 s,
   from the files' times in the run folder) and 57 s at ss_cold; 30 samples took 12 min 35 s at
   tt and 15 min 56 s at ss_cold on two cores. model_glitch 126 s at tt, most of it benches/glitch.sp (signoff sim, tt).
+- **Cell timing read from probe copies that drew their own mismatch** (review B4). Each cell's
+  delays and switch charge came from a copy of its switches driven by E-sources from the real
+  gate, tail and output, and each copy drew its own threshold; cells 8 to 11 took the mean
+  conductance and capacitance of cells 5 to 7. Fix: the characterisation finds each cell's own
+  switches in the extracted core (a kit nfet between IOUTP or IOUTN and the tail Ck), puts a 0 V
+  sense in series with each at its output in a copy of the netlist, and reads the delays from the
+  switches' own channel current and the charge from the sense less that current. Each cell's
+  conductance and capacitance is the admittance into its own IOUTP switch on less that off, from
+  an .ac at code 127 (cells 0 to 7 on) and one at 128 (cells 8 to 11 on), two .ac runs in place of
+  eight. At tt, with no mismatch, the delays agree with the probes' within 0.01 ps (spread 21.56
+  against 21.56 ps rising) and the coupled area is 0.122 pV.s in both (model_glitch, tt, signoff
+  sim, before and after). Under mismatch, at ss_cold:
+
+  | sample | spread rise, ps | spread fall, ps | largest delay change, any cell / 32-unit cells, ps | fall - rise of cells 8, 9, 10, 11, ps | sfdr, dBc |
+  |---|---|---|---|---|---|
+  | 1 | 38.8 -> 39.7 | 43.5 -> 40.0 | 4.9 / 3.2 | 4.6, -3.7, 30.2, 13.6 -> 6.5, -3.9, 29.8, 12.2 | 65.014 -> 65.014 |
+  | 2 | 30.0 -> 31.1 | 50.4 -> 54.6 | 2.5 / 1.4 | 7.5, -17.4, 22.6, -2.0 -> 7.3, -17.5, 24.2, -4.0 | 64.985 -> 64.985 |
+  | 3 | 45.4 -> 47.0 | 39.4 -> 35.4 | 3.9 / 2.5 | -28.8, -24.9, 21.9, 14.3 -> -29.3, -27.0, 22.3, 13.6 | 64.960 -> 64.960 |
+  | 4 | 44.4 -> 42.2 | 44.7 -> 43.9 | 3.3 / 2.1 | 0.8, 0.9, -7.7, -5.9 -> 1.0, 1.8, -9.7, -4.5 | 65.005 -> 65.005 |
+  | 18 | 46.9 -> 54.9 | 43.6 -> 40.1 | 6.9 / 1.7 | 33.4, 29.7, 0.9, 41.4 -> 33.8, 29.4, 0.8, 41.8 | 61.316 -> 61.307 |
+
+  So the probes moved a cell's delay by at most 7 ps (the one-slice cells 0 to 2) and a 32-unit
+  cell's by at most 3.2 ps: the spreads (30 to 55 ps here) and sample 18's 34 and 42 ps bit-7
+  rise/fall differences are the cells' own, and the worst SFDR is not a probe effect. The probes'
+  switch charge was off more (coupled area 0.071 against 0.107 pV.s at sample 1). Runs: before,
+  samples 1 and 2 from `signoff sim signoff/nagsteer.toml model --corner ss_cold --samples 2`;
+  after, samples 1 to 4 from the same with `--samples 4`. signoff sim draws samples 1 to N and
+  cannot run one alone, so samples 3 and 4 (before) and 18 (before and after) ran the model
+  command by hand in a folder holding a copy of a sample's header.spice with its seed set to the
+  sample's number, the same cells.spice and signoff's .spiceinit; the old code came from
+  `git archive` of c64ffaf. Such a copy gives signoff's own sample 1 exactly (sfdr 65.0145 dBc
+  both) and CI run I's sample 18 (61.3164 against 61.316 dBc).
+- **Cells 8 to 11 are not like cells 5 to 7 at 19 MHz.** With each cell read on its own, cell 11
+  moves 5.2 fF with the code against 14 fF for cells 8 to 10 (ss_cold sample 1), so its unit Z0 at
+  19 MHz is 34.6 MOhm against 16.2 to 19.2 MOhm for cells 5 to 10 at tt (model_glitch, tt). Its
+  tail couples 13.4 fF to IOUTP in the extraction against 4.6 fF for its neighbours; that current
+  circulates through its switch while the cell is on and leaves IOUTP while it is off. Every cell
+  stays far above the 1 MOhm of the budget; the mean of cells 5 to 7 that cells 8 to 11 took hid it.
+- **The merged extraction gives each cell's driver the mismatch of one slice.** layout/merge_fingers.py
+  merges a cell's parallel slices into one device with m, and the kit draws one threshold a
+  device, scaled by 1/sqrt(l w mult) with mult = 1: a 32-unit cell's eight slices then mismatch as
+  one. Rerun of sample 18 at ss_cold (by hand as above, the code of this note) with `mult` set to m
+  on the core's 282 merged devices: the bit-7 rise/fall differences fall from 33.8, 29.4, 0.8 and
+  41.8 ps to 13.9, 11.9, 2.7 and 16.5 ps, and sfdr from 61.31 to 65.01 dBc, the quantisation
+  limit. The worst sample of the sfdr row thus comes from the merge, not from the circuit. Not
+  changed here: the merge is the layout's; the row holds either way.
+- **Run time of the sampled characterisation after the B4 fix**: 48 to 65 s a sample at ss_cold
+  against 71 to 76 s before (from characterise.sp to the end of command.log in the signoff sim
+  runs above, one core, the machine shared); side by side by hand, 53 and 56 s against 64 and
+  66 s (samples 18 and 1). The probes (24 transistors, 72 E-sources) and six .ac runs are gone.
+- **The model restored every switch at once when PD fell** (review B7), and moved a cell in test
+  mode as it does in service. Fix: forms. The model_glitch bench runs a second deck, code 255,
+  from the power-down state (latches set by .ic) with PD falling in the CLK low phase, then test
+  mode from all-off to all-on at 10 ns and back at 60 ns, and fits to each step a delay and four
+  current terms a_j e^(-s / tau_j) on the output the cells join and b_j on the one they leave,
+  passed through the model's own output pole. What was tried (tt, fits on one record of the
+  second deck run by hand with signoff's .spiceinit; wake-up time and peak of the fitted model
+  against the transistors' 37.76 ns and 698.8 mV):
+
+  | fit | wake time, ns | peak, mV | why not |
+  |---|---|---|---|
+  | three terms, free time constants | not run | not run | two test-mode terms met at one time constant with amplitudes of +-13460 |
+  | three terms, each time constant 3 x the one before | 38.47 | 444.9 | the tail takes the terms, and the spike of the tails' recharge is cut by a third |
+  | four terms, ratio 2, weight 3 % of the distance from final | 37.78 | 574.7 | test-mode fall settling 2.70 against 2.25 ns |
+  | five terms, ratio 2, weight 2 % | 38.03 | 666.3 | terms of -24, +46 and -26 cancelling; 62 s a fit |
+  | four terms and a charge drawn at once | 38.54 | 418.5 | a jump decays with the output pole, unlike the recharge |
+  | four terms, ratio 3, weight 5 %, the peak point weighted ten times | 37.96 | 692.6 | landed |
+
+  The transistors' record is read every 10 ps for 5 ns after the event and every 100 ps after,
+  so a fit takes about 1 s. model_glitch figures, transistors against the model: wake-up 37.76
+  and 37.96 ns, peak 698.8 and 692.6 mV, test-mode settling 2.23 / 2.25 ns and 2.27 / 2.12 ns, the
+  error 10 ns after a step 0.109 and 0.108 LSB (tt); wake-up 44.29 and 44.28 ns, peak 521.2 and
+  511.0 mV, test-mode settling 16.55 / 12.14 ns and 16.84 / 11.62 ns, error 1.19 and 1.07 LSB
+  (ss_cold); wake-up 48.25 and 49.59 ns, peak 496.2 and 604.8 mV, test-mode settling 6.48 / 3.08
+  ns and 4.40 / 2.96 ns, error 0.358 and 0.315 LSB (ss_hot); wake-up 32.91 and 33.60 ns, peak
+  839.1 and 867.4 mV, test-mode settling 1.85 / 1.52 ns and 1.63 / 1.58 ns, error 0.013 and 0.012
+  LSB (ff_hot; each a signoff sim of model_glitch at one corner). ss_hot is the worst fit: the
+  peak 22 % high and the test-mode rise 2.1 ns early, where the tail lingers near the 0.5 LSB band
+  so that a small difference moves the settling time far; not pursued. The glitch agreement is
+  0.140, 0.109, 0.175 and 0.152 at tt, ss_cold, ss_hot and ff_hot (0.140437 at tt before). model_glitch takes 4 min 34 s at tt against 3 min 30 s (signoff sim, one core, the
+  machine shared): the second deck is 62 s. The sampled model bench does not run it. The form is
+  built on today's wake-up circuit; the wake pulse of the redesign needs only a new fit.
+- **The model started with both outputs at VDD** (measure/tests/test_model.py, first run of the
+  B7 change): the cells' side was read through a combinational copy that Icarus had not yet
+  evaluated when the model settled at time 0. Fix: the model reads the steering word itself.
+
