@@ -96,11 +96,17 @@ def merge(lines):
         group = groups[item]
         model, d, g, s, b, size = item
         params = []
-        for k, total in group["sums"].items():
-            value = group["values"][k] if k in ("w", "l", "nf") else total / group["count"]
-            params.append(f"{k}={value:.6g}")
         count = group["count"]
+        for k, total in group["sums"].items():
+            if k == "mult":
+                continue
+            value = group["values"][k] if k in ("w", "l", "nf") else total / count
+            params.append(f"{k}={value:.6g}")
+        # Scale the mismatch draw as m fingers of their own would average it: the kit divides its
+        # threshold and oxide mismatch by sqrt(l w mult), and m alone leaves one finger's draw.
+        mult = group["sums"].get("mult", count)
         params.append(f"m={count:g}")
+        params.append(f"mult={mult:g}")
         out.append(f"{group['name']} {d} {g} {s} {b} {model} {' '.join(params)}")
     return out, len(groups)
 

@@ -27,6 +27,8 @@ def test_swapped_fingers_merge_and_keep_their_junctions():
     assert count == 3 and len(devices) == 3
     first = devices[0].split()
     assert first[1:5] == ["Y", "A", "VSS", "VSS"] and "m=2" in first
+    # two fingers average two mismatch draws
+    assert "mult=2" in first
     values = dict(word.split("=") for word in first[6:])
     # on VSS: 0.2 (X0's source) and 0.5 (X1's drain); on Y: 0.1 and 0.4
     assert float(values["as"]) == pytest.approx(0.35) and float(values["ad"]) == pytest.approx(0.25)
@@ -36,7 +38,7 @@ def test_swapped_fingers_merge_and_keep_their_junctions():
 
 def test_another_gate_or_width_stays_apart():
     out, _ = merge_fingers.merge(NET)
-    assert any(" B " in line and "m=1" in line for line in out)
+    assert any(" B " in line and "m=1" in line and "mult=1" in line for line in out)
     assert any("w=0.84" in line for line in out)
 
 
