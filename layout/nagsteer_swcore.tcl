@@ -19,7 +19,7 @@ set gate4 4.68
 set gate5 5.98
 set switchX 7.25
 set bottomEdge -7.0
-set topEdge [expr {$rows * $row + 3.0}]
+set topEdge [expr {$rows * $row + 4.1}]
 set leftEdge -2.7
 set rightEdge [expr {$pairs * $pairWidth + 2.7}]
 
@@ -99,26 +99,31 @@ proc place {cell x y {orient 0}} {
 }
 
 # Make the devices from the kit's generators
-# Keys name the width in hundredths of a um; a trailing L marks L = 0.6. Each entry holds the
+# Keys name the width in hundredths of a um; a trailing L marks a long channel (0.6 um, 0.5 for
+# n042L) and a trailing T a turned device with its gate pad on top. Each entry holds the
 # generated cell and the shift of its origin above the diffusion centre (a top gate pad moves it).
 proc fet {type w l topc} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w $w l $l nf 1 guard 0 topc $topc botc 0]
 }
 
-# Make one cell for each finger size; they serve: n042 MNN2 and the test-select nfets, n064 MAN1 to MAN3, n074L MNN1, n085L and
-# p252 the dummy's NOR load, n280 the switch, p084 MAP1 to MAP3 and the test-select pfets,
-# p220 MNP1 and MNP2, n100 and p200 the TEST_EN inverter.
+# Make one cell for each finger size; they serve: n042 MNN2 and the test-select nfets, n042L the
+# test select's WAKEB nfets, n064 MAN1 to MAN3, n074L MNN1, n085L and p252 the dummy's NOR load,
+# n280 the switch, p042 the wake pull-ups, p084 MAP1 to MAP3 and the splitter's pfets, p200 the
+# test select's strong pull-ups, p220 MNP1 and MNP2, n100T and p200T the TEST_EN inverter.
 foreach {key type w l topc} {
     n042 nfet 0.42 0.15 0
+    n042L nfet 0.42 0.5 0
     n064 nfet 0.64 0.15 0
     n074L nfet 0.74 0.6 0
     n085L nfet 0.85 0.6 0
     n280 nfet 2.8 0.15 1
-    n100 nfet 1.0 0.15 1
+    n100T nfet 1.0 0.15 1
+    p042 pfet 0.42 0.15 0
     p084 pfet 0.84 0.15 0
+    p200 pfet 2.0 0.15 0
     p220 pfet 2.2 0.15 0
     p252 pfet 2.52 0.15 0
-    p200 pfet 2.0 0.15 1
+    p200T pfet 2.0 0.15 1
 } {
     set device($key) [list [fet $type $w $l $topc] [expr {0.155 * $topc}]]
 }
@@ -233,59 +238,117 @@ rect metal1 6.085 $pmosBottom 6.315 $row
 rect metal1 5.42 0 5.65 $nmosTop
 rect metal1 6.31 0 6.54 $nmosTop
 
-# Draw the test-select tile, centred on the pair
+# Draw the test-select tile: the phase splitter in the middle, the OAI21 of TSELP on the left and
+# its mirror image, the OAI21 of TSELN, on the right
+# The two gates are drawn by one procedure, so TSELP and TSELN carry the same wiring. The splitter
+# sends TN to the left and TD to the right on equal metal2 runs.
 load nagsteer_swcore_testselect
-set select {6.41 7.81 9.07 10.33 11.59}
-foreach x $select {
-    nmos n042 $x 0.42
-    pmos p084 $x 0.84
-    gates $x 0.15 0.15
+set wakeY 2.6
+set tselX 5.42
+
+proc half {side x} {
+    global pairWidth
+    return [expr {$side eq "P" ? $x : $pairWidth - $x}]
 }
 
-# Wire TB, the plates and the rails
-rect metal1 6.075 $pmosBottom 6.305 $row
-rect metal1 6.075 0 6.305 $nmosTop
-rect metal1 6.515 $pmosBottom 7.11 [expr {$pmosBottom + 0.84}]
-rect metal1 6.515 [expr {$nmosTop - 0.42}] 7.11 $nmosTop
-rect metal1 6.8 $nmosTop 7.11 $pmosBottom
-rect metal1 6.8 [expr {$gateY - 0.115}] 7.955 [expr {$gateY + 0.115}]
-rect metal1 7.475 $pmosBottom 7.705 [expr {$pmosBottom + 0.84}]
-rect metal1 7.46 2.26 7.72 2.62
-rect metal1 7.475 0 7.705 $nmosTop
-rect metal1 7.915 $pmosBottom 8.965 [expr {$pmosBottom + 0.84}]
-rect metal1 7.915 [expr {$nmosTop - 0.42}] 8.965 $nmosTop
-rect metal1 9.175 $pmosBottom 10.225 $row
-rect metal1 9.175 0 10.225 $nmosTop
-rect metal1 10.435 $pmosBottom 11.485 [expr {$pmosBottom + 0.84}]
-rect metal1 10.435 [expr {$nmosTop - 0.42}] 11.485 $nmosTop
-rect metal1 11.695 $pmosBottom 12.2 [expr {$pmosBottom + 0.84}]
-rect metal1 11.695 0 11.925 $nmosTop
-rect metal1 9.07 [expr {$gateY - 0.115}] 10.33 [expr {$gateY + 0.115}]
+proc halfRect {side layer x0 y0 x1 y1} {
+    set a [half $side $x0]
+    set b [half $side $x1]
+    rect $layer [expr {min($a, $b)}] $y0 [expr {max($a, $b)}] $y1
+}
 
-# Route T, TSELP and TSELN
-via1 6.41 $gateY h v
-via1 11.59 $gateY h v
-rect metal2 6.28 $gateY 6.54 [expr {$selectTrackY + 0.13}]
-rect metal2 11.46 $gateY 11.72 [expr {$selectTrackY + 0.13}]
-rect metal2 6.28 [expr {$selectTrackY - 0.13}] 11.72 [expr {$selectTrackY + 0.13}]
-via1 7.59 2.44 v v
-via1 8.44 $bottomVia v v
-rect metal2 7.46 [expr {$bottomVia - 0.13}] 7.72 2.62
-rect metal2 7.46 [expr {$bottomVia - 0.13}] 8.57 [expr {$bottomVia + 0.13}]
-via2 8.44 $bottomVia
-via1 12.07 2.44 v v
-via1 10.96 $bottomVia v v
-rect metal2 11.94 [expr {$bottomVia - 0.13}] 12.2 2.62
-rect metal2 10.83 [expr {$bottomVia - 0.13}] 12.2 [expr {$bottomVia + 0.13}]
-via2 10.96 $bottomVia
-stack 9.7 $gateY 3
+proc oai {side} {
+    global gateY wakeY row tselX
+    set wake [half $side 4.79]
+    set gate [half $side 6.05]
+    set mode [half $side 7.05]
+    nmos n042L $wake 0.42
+    pmos p042 $wake 0.42
+    nmos n042 $gate 0.42
+    pmos p200 $gate 2.0
+    nmos n042 $mode 0.42
+    pmos p200 $mode 2.0
+    gates $wake 0.5 0.15
+    gates $gate 0.15 0.15
+    gates $mode 0.15 0.15
+
+    # Join the stacks and tie the rails
+    halfRect $side metal1 5.07 0.93 5.945 1.35
+    halfRect $side metal1 6.155 0.93 6.945 1.35
+    halfRect $side metal1 4.895 2.02 5.945 2.44
+    halfRect $side metal1 6.155 2.02 6.945 4.02
+    halfRect $side metal1 4.28 0 4.51 1.35
+    halfRect $side metal1 4.455 2.02 4.685 $row
+    halfRect $side metal1 7.155 2.02 7.385 $row
+
+    # Return the nfet stack's node under the output strips
+    halfRect $side metal1 5.19 0.45 7.385 0.68
+    halfRect $side metal1 5.19 0.45 5.42 1.0
+    halfRect $side metal1 7.155 0.45 7.385 1.35
+
+    # Join the output's two strips on metal2 and take it to metal3
+    via1 [half $side $tselX] 2.23 v v
+    via1 [half $side 6.55] 1.14 v v
+    halfRect $side metal2 [expr {$tselX - 0.13}] 0.845 [expr {$tselX + 0.13}] 2.41
+    halfRect $side metal2 [expr {$tselX - 0.13}] 1.01 6.68 1.27
+    via2 [half $side $tselX] 1.03
+
+    # Reach TEB, WAKEB and the splitter's output
+    stack $mode $gateY 3
+    via1 $wake $gateY h v
+    rect metal2 [expr {$wake - 0.13}] $gateY [expr {$wake + 0.13}] $wakeY
+    via2 $wake $wakeY
+    via1 $gate $gateY h v
+    rect metal2 [expr {$gate - 0.13}] $gateY [expr {$gate + 0.13}] 3.13
+}
+
+oai P
+oai N
+
+# Draw the splitter: an inverter for TN and an always-on pass gate for TD
+nmos n042 8.25 0.42
+pmos p084 8.25 0.84
+gates 8.25 0.15 0.15
+nmos n042 9.25 0.42
+gates 9.25 0.15 0
+pmos p084 9.95 0.84
+gates 9.95 0 0.15
+
+# Tie the inverter and the pass gate's gates to the rails
+rect metal1 8.355 0 8.585 $nmosTop
+rect metal1 8.355 $pmosBottom 8.585 $row
+rect metal1 9.135 $gateY 9.365 $row
+rect metal1 9.835 0 10.065 $gateY
+
+# Route T from the track to the inverter's gate and the pass gate
+via1 8.25 $gateY h h
+rect metal2 8.07 [expr {$gateY - 0.13}] 9.16 [expr {$gateY + 0.13}]
+via1 9.03 1.14 v v
+via1 9.73 2.44 v v
+rect metal2 8.9 0.96 9.16 [expr {$selectTrackY + 0.185}]
+rect metal2 8.9 2.31 9.86 2.57
+via2 9.03 $selectTrackY
+rect metal3 6.79 [expr {$selectTrackY - 0.15}] 10.21 [expr {$selectTrackY + 0.15}]
+
+# Route TN to the left gate and TD to the right gate
+rect metal1 7.55 0.93 8.145 $nmosTop
+rect metal1 7.55 $pmosBottom 8.145 2.86
+rect metal1 7.55 0.93 7.77 2.86
+via1 8.03 2.44 v v
+rect metal2 7.9 2.26 8.16 3.13
+rect metal2 5.92 2.87 8.16 3.13
+via1 9.47 1.14 v v
+via1 10.17 2.44 v v
+rect metal2 9.34 1.01 10.3 1.27
+rect metal2 10.04 1.01 10.3 3.13
+rect metal2 10.04 2.87 12.08 3.13
 
 # Draw the TEST_EN inverter tile, devices turned so that the 1 um nfet fits the nmos row
 # A turned device has its strips across the row and its gate pad on the right.
 load nagsteer_swcore_testenable
-lassign $device(n100) cell shift
+lassign $device(n100T) cell shift
 place $cell [expr {8.0 + $shift}] [expr {$nmosTop - 0.365}] 90
-lassign $device(p200) cell shift
+lassign $device(p200T) cell shift
 place $cell [expr {7.5 + $shift}] [expr {$pmosBottom + 0.365}] 90
 
 # Wire VSS, TEB, VDD and TEST_EN
@@ -312,6 +375,7 @@ set plan(7) {slice 11 0 7 slice 10 8 15 slice 9 16 23 slice 8 24 31 select 8 32 
 array set tailX {11 7.95 10 8.65 9 9.35 8 10.05 7 8.65 6 9.35}
 array set selectSlot {11 4.26 10 3.0 9 3.84 7 3.84}
 array set selectStubX {32 7.0 33 8.0 34 9.0 35 10.0}
+set wakeStrapX 1.9
 
 proc rowY {r y} {
     global row
@@ -387,7 +451,15 @@ for {set p 0} {$p < $pairs} {incr p} {
             set tailAt($name) $tail
             set selectRows($name) [list $r0 $r1]
         }
-        if {$kind eq "select"} { set selectRow($name) [list $p $r0] }
+        if {$kind eq "select"} {
+            set selectRow($name) [list $p $r0]
+            set firstSelect($p) [expr {[info exists firstSelect($p)] ? min($firstSelect($p), $r0) : $r0}]
+
+            # Tie the row's WAKEB gates to the pair's two WAKEB straps
+            set y [rowY $r0 $wakeY]
+            rect metal3 [expr {[sideX $p P $wakeStrapX] - 0.19}] [expr {$y - 0.15}] [expr {[sideX $p N $wakeStrapX] + 0.19}] [expr {$y + 0.15}]
+            foreach side {P N} { via2 [sideX $p $side $wakeStrapX] $y }
+        }
         if {$kind eq "inverter"} { set inverterAt [list $p $r0] }
         if {$kind eq "select" || $kind eq "inverter"} {
             set y [rowY $r0 $gateY]
@@ -429,18 +501,17 @@ foreach index [array names selectRows] {
             strap $x [expr {$r0 * $row + 0.1}] [expr {$selectY + 0.185}]
         }
         via2 $x $selectY
-        set outputX [sideX $p $side [expr {$side eq "P" ? 8.44 : 7.04}]]
+        set outputX [sideX $p $side $tselX]
         rect metal3 [expr {min($x, $outputX) - 0.19}] [expr {$selectY - 0.165}] [expr {max($x, $outputX) + 0.19}] [expr {$selectY + 0.165}]
     }
 
-    # Bring T in from the top edge, clear of the TEST_EN line in the inverter's pair
+    # Bring T in from the top edge onto the tile's T track, clear of the TEST_EN line in the
+    # inverter's pair
     set stubSlot $selectStubX($testRow)
     if {[lindex $inverterAt 0] == $p} { set stubSlot $selectStubX(32) }
     set stubX [expr {$p * $pairWidth + $stubSlot}]
     set stubY [rowY $testRow $selectTrackY]
-    via2 $stubX $stubY
     via3 $stubX $stubY
-    rect metal3 [expr {$stubX - 0.33}] [expr {$stubY - 0.185}] [expr {$stubX + 0.33}] [expr {$stubY + 0.185}]
     rect metal4 [expr {$stubX - 0.15}] $stubY [expr {$stubX + 0.15}] $topEdge
     set portX($index) $stubX
 }
@@ -482,13 +553,27 @@ rect metal4 [expr {$x - 0.15}] [rowY $r 2.9] [expr {$x + 0.15}] $topEdge
 set shields {-1.2 0.44 1.2 0}
 set tebLineY [expr {$rows * $row + 0.8}]
 set pdsLineY [expr {$rows * $row + 1.9}]
+set wakeLineY [expr {$rows * $row + 3.0}]
 for {set p 0} {$p < $pairs} {incr p} {
     set y0 [expr {$firstRow($p) * $row + 0.1}]
     foreach side {P N} {
         strap [sideX $p $side $slot(teb)] $y0 [expr {$tebLineY + 0.25}]
         via2 [sideX $p $side $slot(teb)] $tebLineY
-        strap [sideX $p $side $slot(pds)] $y0 [expr {$pdsLineY + 0.25}]
-        via2 [sideX $p $side $slot(pds)] $pdsLineY
+
+        # Lift PDS to metal4 at the foot of the select rows, whose tiles need the metal2 over it
+        set x [sideX $p $side $slot(pds)]
+        set y [rowY $firstSelect($p) [expr {$firstSelect($p) % 2 ? 4.0 : 0.35}]]
+        strap $x $y0 [expr {$y + 0.185}]
+        via2 $x $y
+        via3 $x $y
+        rect metal3 [expr {$x - 0.33}] [expr {$y - 0.185}] [expr {$x + 0.33}] [expr {$y + 0.185}]
+        rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $pdsLineY
+        via3 $x $pdsLineY
+
+        set x [sideX $p $side $wakeStrapX]
+        strap $x [expr {[rowY $firstSelect($p) $wakeY] - 0.185}] [expr {$wakeLineY + 0.25}]
+        via2 $x $wakeLineY
+
         set x [sideX $p $side $slot(in)]
         rect metal4 [expr {$x - 0.15}] [expr {$firstRow($p) * $row + 0.3}] [expr {$x + 0.15}] $topEdge
 
@@ -521,9 +606,10 @@ for {set p 0} {$p < $pairs} {incr p} {
     }
 }
 
-# Draw the TEB and PDS lines along the top and the output trunks along the bottom
+# Draw the TEB, PDS and WAKEB lines along the top and the output trunks along the bottom
 rect metal3 $leftEdge [expr {$tebLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$tebLineY + 0.25}]
 rect metal3 $leftEdge [expr {$pdsLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$pdsLineY + 0.25}]
+rect metal3 $leftEdge [expr {$wakeLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$wakeLineY + 0.25}]
 rect metal5 5.4 -2.6 $rightEdge -0.6
 rect metal5 5.4 -6.2 $rightEdge -4.2
 
@@ -618,6 +704,7 @@ set portIndex 0
 pin VDD metal2 -1.4 0 -0.4 1.0
 pin VSS metal2 $leftEdge 0 -1.7 1.0
 pin PDS metal3 $leftEdge [expr {$pdsLineY - 0.25}] [expr {$leftEdge + 1.0}] [expr {$pdsLineY + 0.25}]
+pin WAKEB metal3 $leftEdge [expr {$wakeLineY - 0.25}] [expr {$leftEdge + 1.0}] [expr {$wakeLineY + 0.25}]
 set x [expr {2 * $pairWidth + 8.775}]
 pin TEST_EN metal4 [expr {$x - 0.15}] [expr {$topEdge - 0.5}] [expr {$x + 0.15}] $topEdge
 for {set b 0} {$b < $pairs} {incr b} {
