@@ -445,14 +445,109 @@ let ratio_q4 = $cin_q4_ff/$cin_q7_ff
 let ratio_q5 = $cin_q5_ff/$cin_q7_ff
 let ratio_q6 = $cin_q6_ff/$cin_q7_ff
 let ratio_q7 = $cin_q7_ff/$cin_q7_ff
-let ratio_qb0 = $cin_qb0_ff/$cin_qb7_ff
-let ratio_qb1 = $cin_qb1_ff/$cin_qb7_ff
-let ratio_qb2 = $cin_qb2_ff/$cin_qb7_ff
-let ratio_qb3 = $cin_qb3_ff/$cin_qb7_ff
-let ratio_qb4 = $cin_qb4_ff/$cin_qb7_ff
-let ratio_qb5 = $cin_qb5_ff/$cin_qb7_ff
-let ratio_qb6 = $cin_qb6_ff/$cin_qb7_ff
-let ratio_qb7 = $cin_qb7_ff/$cin_qb7_ff
+let ratio_qb0 = $cin_qb0_ff/$cin_q7_ff
+let ratio_qb1 = $cin_qb1_ff/$cin_q7_ff
+let ratio_qb2 = $cin_qb2_ff/$cin_q7_ff
+let ratio_qb3 = $cin_qb3_ff/$cin_q7_ff
+let ratio_qb4 = $cin_qb4_ff/$cin_q7_ff
+let ratio_qb5 = $cin_qb5_ff/$cin_q7_ff
+let ratio_qb6 = $cin_qb6_ff/$cin_q7_ff
+let ratio_qb7 = $cin_qb7_ff/$cin_q7_ff
+* Compare each Q with its QB, and each port's share of Q7 with its padding level
+let pair_max = 0
+let ratio_max = 0
+let pair0 = 100*abs($cin_qb0_ff/$cin_q0_ff - 1)
+if pair0 > pair_max
+  let pair_max = pair0
+end
+let pair1 = 100*abs($cin_qb1_ff/$cin_q1_ff - 1)
+if pair1 > pair_max
+  let pair_max = pair1
+end
+let pair2 = 100*abs($cin_qb2_ff/$cin_q2_ff - 1)
+if pair2 > pair_max
+  let pair_max = pair2
+end
+let pair3 = 100*abs($cin_qb3_ff/$cin_q3_ff - 1)
+if pair3 > pair_max
+  let pair_max = pair3
+end
+let pair4 = 100*abs($cin_qb4_ff/$cin_q4_ff - 1)
+if pair4 > pair_max
+  let pair_max = pair4
+end
+let pair5 = 100*abs($cin_qb5_ff/$cin_q5_ff - 1)
+if pair5 > pair_max
+  let pair_max = pair5
+end
+let pair6 = 100*abs($cin_qb6_ff/$cin_q6_ff - 1)
+if pair6 > pair_max
+  let pair_max = pair6
+end
+let pair7 = 100*abs($cin_qb7_ff/$cin_q7_ff - 1)
+if pair7 > pair_max
+  let pair_max = pair7
+end
+let share = 100*abs(ratio_q0/0.25 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb0/0.25 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_q1/0.5 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb1/0.5 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_q2/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb2/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_q3/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb3/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_q4/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb4/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_q5/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb5/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_q6/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb6/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
+let share = 100*abs(ratio_qb7/1 - 1)
+if share > ratio_max
+  let ratio_max = share
+end
 echo cin_q0_lo_ff = $cin_q0_lo_ff
 echo cin_q0_mid_ff = $cin_q0_mid_ff
 echo cin_q0_hi_ff = $cin_q0_hi_ff
@@ -533,5 +628,15 @@ echo ratio_qb4 = $&ratio_qb4
 echo ratio_qb5 = $&ratio_qb5
 echo ratio_qb6 = $&ratio_qb6
 echo ratio_qb7 = $&ratio_qb7
+echo cin_pair0_pct = $&pair0
+echo cin_pair1_pct = $&pair1
+echo cin_pair2_pct = $&pair2
+echo cin_pair3_pct = $&pair3
+echo cin_pair4_pct = $&pair4
+echo cin_pair5_pct = $&pair5
+echo cin_pair6_pct = $&pair6
+echo cin_pair7_pct = $&pair7
+echo cin_pair_max_pct = $&pair_max
+echo cin_ratio_max_pct = $&ratio_max
 .endc
 .end

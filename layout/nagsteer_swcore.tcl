@@ -597,10 +597,12 @@ for {set p 0} {$p < $pairs} {incr p} {
             rect metal4 [expr {min($x, $tieX) - 0.15}] [expr {$tieY - 0.165}] [expr {max($x, $tieX) + 0.15}] [expr {$tieY + 0.165}]
             stack $tieX $tieY 4 v h
         }
-        set x [sideX $p $side $ioutX]
-        rect metal4 [expr {$x - 0.4}] -6.2 [expr {$x + 0.4}] [expr {($lastSwitchRow($p) + 1) * $row - 0.3}]
+        # End each output line 1 um past its drop, at its own trunk's far edge: a line run on
+        # under the other trunk adds to its output alone.
         # Drop to the trunk through two cuts: bit 7's line carries 2.56 mA, one via4 is rated 2.49.
+        set x [sideX $p $side $ioutX]
         set y [expr {$side eq "P" ? -1.6 : -5.2}]
+        rect metal4 [expr {$x - 0.4}] [expr {$y - 1.0}] [expr {$x + 0.4}] [expr {($lastSwitchRow($p) + 1) * $row - 0.3}]
         rect metal4 [expr {$x - 1.5}] [expr {$y - 0.8}] [expr {$x + 1.5}] [expr {$y + 0.8}]
         via4 $x $y 2
     }
