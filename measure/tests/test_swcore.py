@@ -10,7 +10,7 @@ def slices_per_port(text):
     top = text[text.index(".subckt nagsteer_swcore "):]
     slices = {f"{p}{b}": 0 for b in range(8) for p in ("Q", "QB")}
     for line in top.splitlines():
-        m = re.match(r"XC\d+ VDD VSS (Q\d) (QB\d) \S+ TEB PDS \S+ IOUTP IOUTN nagsteer_swcore_cell(\d+)", line)
+        m = re.match(r"XC\d+ VDD VSS (Q\d) (QB\d) \S+ TEB WAKEB PDS \S+ IOUTP IOUTN nagsteer_swcore_cell(\d+)", line)
         if m:
             slices[m.group(1)] += int(m.group(3))
             slices[m.group(2)] += int(m.group(3))
