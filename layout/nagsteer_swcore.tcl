@@ -334,9 +334,9 @@ rect metal3 6.79 [expr {$selectTrackY - 0.15}] 10.21 [expr {$selectTrackY + 0.15
 rect metal1 7.55 0.93 8.145 $nmosTop
 rect metal1 7.55 $pmosBottom 8.145 2.86
 rect metal1 7.55 0.93 7.77 2.86
-via1 8.03 2.44 v v
-rect metal2 7.9 2.26 8.16 3.13
-rect metal2 5.92 2.87 8.16 3.13
+via1 7.66 1.14 v v
+rect metal2 7.53 0.96 7.79 3.13
+rect metal2 5.92 2.87 7.79 3.13
 via1 9.47 1.14 v v
 via1 10.17 2.44 v v
 rect metal2 9.34 1.01 10.3 1.27
