@@ -238,9 +238,14 @@ conductance and capacitance from .ac at IOUTP at mid-scale.
 
 ## Layout
 
-The switch core measures 149 x 194 um, 28924 um2 (signoff's area figure, CI run I; picture in doc/plots/layout.png, from layout/plot.py). Its ports:
-Q, QB, T and TEST_EN on metal4 at the top edge, the tails C0 to C11 on metal3 at the bottom,
-IOUTP and IOUTN on metal5 at the right, PDS on metal3 at the top left, VDD and VSS on metal2 at
-the left.
+The switch core measures 149 x 195 um, 29088 um2 (signoff's area figure, `signoff run
+signoff/swcore.toml` on commit ee36191; picture in doc/plots/layout.png, from layout/plot.py). Its
+ports: Q, QB, T and TEST_EN on metal4 at the top edge, the tails C0 to C11 on metal3 at the
+bottom, IOUTP and IOUTN on metal5 at the right, PDS and WAKEB on metal3 at the top left, VDD and
+VSS on metal2 at the left.
+
+The core adds 404 to 413 fF to each output's 2 pF load, and IOUTP and IOUTN differ by 0.35 to 0.38 %
+when each is taken at the code that sets its switches as the other's (cout bench on the extracted
+core, every corner, same run).
 
 ![switch core layout](plots/layout.png)

@@ -132,6 +132,47 @@ match, each with the change that cleared it:
   row 2 (their buses still start at row 0). Result: 2.63, 1.38, 2.21 and 2.12 ps at tt, ss_cold,
   ss_hot and ff_hot (signoff sim of swspread on the merged extraction).
 
+## nagsteer_swcore, layout of the test select of equal depth
+The test select is one tile of 16 devices: the phase splitter in the middle, and the two OAI21
+gates drawn by one procedure as mirror images, so that TSELP and TSELN carry the same wire
+(11.16 and 11.16 fF for cell 0, 57.97 and 57.91 fF for cell 11 with its strap). WAKEB runs along
+the top beside TEB and PDS, comes down each pair on a metal2 strap on either side, and crosses
+each select row on metal3. Figures below are from `signoff run signoff/swcore.toml -j 2` on commit
+ee36191 (SIGNOFF PASS; "the swcore run") or from `signoff sim` of the named bench and corner.
+
+| failure | fix |
+|---|---|
+| the tile needs metal2 at 4.7 to 13.3 um across the pair, where each pair's PDS straps cross the select rows | PDS lifted to metal4 at the foot of the pair's first select row |
+| LVS: 285 nfets against 283 and 261 pfets against 259 (parallel ones as one): the first lift sat in the row below the select rows, which in pair 7 is a slice row, and cut its PDS gates off | the lift sits in the first select row itself (0.35 um above its foot in an even row, 4.0 in an odd one) |
+| TD carried 2.11 fF of wire against 1.99 fF on TN: the pass gate's strips are joined on metal2 | TN leaves the inverter from its nfet strip: 2.08 against 2.11 fF (make extracted) |
+
+- **IOUTP carried 1.3 % more capacitance than IOUTN** (review finding: the IOUTP metal4 line of
+  each pair ran on 4.6 um past its drop, under the IOUTN trunk). The cout bench measures each
+  output of the extracted core by .ac at 100 MHz, output at mid-scale and the other held, and
+  compares IOUTP at code 0 with IOUTN at code 255 and the reverse, where the switches stand
+  alike: 1.33 % at tt with the stub (signoff sim, commit fbafcf2). Fix: every output line ends at
+  its own trunk's far edge, 1 um past its drop; the only crossing left is the IOUTN line under
+  the IOUTP trunk, which two stacked trunks need. The extracted wiring went from 179.9 and 176.0
+  fF to 174.7 and 173.6 fF. out_cap_match 0.369, 0.356, 0.353 and 0.383 % at tt, ss_cold, ss_hot
+  and ff_hot, out_cap 408.0, 404.3, 412.5 and 413.2 fF (the swcore run).
+- **Cell spread** 2.880, 1.418, 2.559 and 2.163 ps at tt, ss_cold, ss_hot and ff_hot (the
+  swcore run), against 2.834, 2.059, 2.714 and 2.317 in CI run I and 0.407 ps on the schematic at
+  tt (signoff sim --schematic). The row holds with 0.12 ps to spare at tt. Cell 10's TSEL, whose
+  jog track at 3.0 um runs through the rows of cells 8 and 9, couples 1.27, 1.34 and 2.16 fF to the
+  A, AN and AP nodes of each; the new select holds TSEL low through the long WAKEB nfet in series,
+  so such kicks weigh more than before. Not probed further.
+- **Compensation on the extracted core** (review B5; cin bench, signoff sim on the merged
+  extraction of commit ee36191): every QB port within 0.024 % of its Q port (dcc_pair 0.013,
+  0.016, 0.024 and 0.013 % at tt, ss_cold, ss_hot and ff_hot); Q7 131.1, 107.7, 122.5 and
+  127.2 fF; latch 0 at 0.2539, 0.2543, 0.2552 and 0.2532 of Q7, latch 1 at 0.5013, 0.5006, 0.5035
+  and 0.4997, latches 2 to 6 at 0.9931 to 1.0018. The largest departure, latch 0 at ss_hot, is
+  2.08 % (dcc_share), so no dummy was re-padded.
+- **Device counts** (make extracted, commit ee36191): 3436 transistors, 542 after
+  layout/merge_fingers.py, and 3110 capacitors, against 3364, 470 and 2671 before the new select.
+- **`make layout` empties build/layout**, and the merged netlist with it: a whole-DAC bench
+  started after it stops with "there is no file build/layout/nagsteer_swcore.merged.spice".
+  Run `make extracted` before a whole-DAC bench.
+
 ## Extraction in the whole-DAC benches
 - **3364 transistors in the extracted core** (signoff extract, 17 s). Every finger of the 302
   compensation dummies and the twelve cells' slices is its own device. On the schematic, the
