@@ -241,7 +241,7 @@ rect metal1 6.31 0 6.54 $nmosTop
 # Draw the test-select tile: the phase splitter in the middle, the OAI21 of TSELP on the left and
 # its mirror image, the OAI21 of TSELN, on the right
 # The two gates are drawn by one procedure, so TSELP and TSELN carry the same wiring. The splitter
-# sends TN to the left and TD to the right on equal metal2 runs.
+# sends TN to the left and TD to the right on metal2 runs of equal capacitance.
 load nagsteer_swcore_testselect
 set wakeY 2.6
 set tselX 5.42
@@ -306,6 +306,8 @@ oai P
 oai N
 
 # Draw the splitter: an inverter for TN and an always-on pass gate for TD
+# The pass gate's nfet and pfet stand 0.7 um apart: their gates tie to opposite rails, and two
+# gate contacts do not fit one above the other in the gap between the rows.
 nmos n042 8.25 0.42
 pmos p084 8.25 0.84
 gates 8.25 0.15 0.15
