@@ -167,6 +167,9 @@ ee36191 (SIGNOFF PASS; "the swcore run") or from `signoff sim` of the named benc
   127.2 fF; latch 0 at 0.2539, 0.2543, 0.2552 and 0.2532 of Q7, latch 1 at 0.5013, 0.5006, 0.5035
   and 0.4997, latches 2 to 6 at 0.9931 to 1.0018. The largest departure, latch 0 at ss_hot, is
   2.08 % (dcc_share), so no dummy was re-padded.
+- **Carry timing on the whole DAC** (skew bench, signoff sim on the merged extraction of the
+  same layout): carry_skew 1.62, 2.18, 1.15 and 1.46 ps, tail_dip 17.3, 9.3, 13.4 and 24.8 mV,
+  dcc_residue 0.007, 0.007, 0.087 and 0.010 pV.s at tt, ss_cold, ss_hot and ff_hot.
 - **Device counts** (make extracted, commit ee36191): 3436 transistors, 542 after
   layout/merge_fingers.py, and 3110 capacitors, against 3364, 470 and 2671 before the new select.
 - **`make layout` empties build/layout**, and the merged netlist with it: a whole-DAC bench
