@@ -65,31 +65,31 @@ XMI1P PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMI2N PDI PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives pfet switch gates (~0.5 pF)
 XMI2P PDI PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drives pfet switch gates
 * ---- PDS: delayed fall. N1 falls slowly after PDB rises (starved pull-down + MOS cap)
-XMD1N N1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ starved pull-down: ~5 ns fall of N1 into the MOS cap
+XMD1N N1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ starved pull-down: PDS starts to fall ~3.5 ns after PD (tt)
 XMD1P N1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fast pull-up: PDS rise is not delayed
 XMD1C VSS N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ MOS cap ~0.14 pF on N1 (delay element)
 XMD2N N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ restoring inverter
 XMD2P N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ restoring inverter
 * PDS = NAND(PDB, N2): high at once when PD rises; when the delayed N2 rises it falls as a ramp,
-* pulled down by four unit sources (~80 uA into ~0.5 pF): the switch gates then rise over about
-* 1 ns, so the tails recharge from both outputs without a spike (WAKEB holds both switches on)
+* pulled down by eight unit sources (~160 uA): the switch gates rise as it passes their
+* threshold, and with WAKEB low the tails recharge from both outputs over ~0.9 ns (tt)
 XMS1N PDS PDB NS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down switch
 XMS2N NS N2 NS2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down switch
-XMS3N NS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=4 $ 4 unit sources on VBN: the ramp tracks IREF at every corner
+XMS3N NS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=8 $ 8 unit sources on VBN: the ramp tracks IREF at every corner
 XMS1P PDS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ prompt rise of PDS into ~0.5 pF
 XMS2P PDS N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ parallel pull-up
 * ---- WAKEB: low at once when PDS rises, high a wake pulse after PDS has fallen. While it is low the
 * switch core holds both switches of every pair on, so the tails recharge from both outputs alike.
 XMW0N X PDS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ low threshold: X rises once PDS is nearly down
 XMW0P X PDS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, low threshold
-XMW1N N3 X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ starved pull-down: sets the wake pulse, ~3.5 ns at tt
+XMW1N N3 X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ starved pull-down: sets the wake pulse, WAKEB starts up ~3 ns after X (tt)
 XMW1P N3 X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fast pull-up: WAKEB falls at once
-XMW1C VSS N3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ MOS cap on N3
+XMW1C VSS N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ MOS cap on N3
 XMW2N N4 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ restoring inverter
 XMW2P N4 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ restoring inverter
 XMW3N WN N4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ buffer
 XMW3P WN N4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ buffer
 XMW5N WAKEB WN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives 24 test-select gates and the WAKEB line
-XMW5P WAKEB WN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak: WAKEB ramps up, so the off-going switches let go one after another and spread their gate charge (W=4 L=0.15: 60 mV excursion at ss_cold)
+XMW5P WAKEB WN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak: WAKEB ramps over ~13 ns (tt), so the off-going switches let go one after another (W=4 L=0.15: 60 mV excursion)
 .ends nagsteer_bias
 
