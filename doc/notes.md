@@ -669,3 +669,50 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   B7 change): the cells' side was read through a combinational copy that Icarus had not yet
   evaluated when the model settled at time 0. Fix: the model reads the steering word itself.
 
+
+## Mode changes: wake-up and test mode (review B1, B3, P1, P4)
+- **Wake pulse.** At wake-up the tails, held at 0 V in power-down, recharge to 0.8 to 0.9 V. The
+  switch core now holds both switches of every pair on while WAKEB is low, so that charge and
+  the array's current come from both outputs alike and vd stays at 0. The bias makes WAKEB: low
+  at once when PDS rises, high a wake pulse after PDS has fallen (a low-threshold inverter on
+  PDS, a starved inverter with a MOS cap, two buffers). In each test select, WAKEB is the third
+  input of the two OAI21 gates: TSELP = !((TN | TEB) & WAKEB), TSELN = !((TD | TEB) & WAKEB).
+- **First cut: WAKEB timed from N2, not from PDS** (wakeup bench, schematic core, tt, by hand on
+  a copy of the run folder). With PDS made to fall slowly, WAKEB rose 1.5 to 7 ns before the
+  switch gates did, so the switches went straight to the code and drew the tails' charge from
+  IOUTP alone (IOUTP down to 1.18 V, vd 370 mV past final). Fix: WAKEB counts from PDS itself,
+  through the low-threshold inverter, so it cannot rise before PDS is nearly down.
+- **Fast PDS: a 630 mV dip on both outputs** (same run, PDS from the W=3 NAND, 0.5 ns fall). The
+  gates of all 130 slices rose within about 0.3 ns and the tails drew about 12 mA from each
+  output for a few hundred picoseconds; VBC was kicked from 1.01 to 1.45 V. Fix: PDS falls as a
+  ramp, pulled down by four unit current sources on VBN (about 80 uA into about 0.5 pF), so the
+  gates rise over about 1 ns: each output then dips about 300 mV below VDD at tt, 25 mV past its
+  full-scale level at ss_cold (schematic core, signoff sim). A clamp of L = 0.6 in the slice,
+  tried to soften the gates' rise further, changed the dip by 7 mV and was not kept.
+- **Release through a strong WAKEB: 60 mV excursion at ss_cold** (wakeup bench, schematic core,
+  signoff sim). At the end of the pulse the off-going switch of every pair turns off at once and
+  all their gate charge couples into one output, a negative spike of vd with nothing to cancel
+  it. Fix: WAKEB's pull-up is weak (W=0.42 L=3), so WAKEB ramps and the test selects let go one
+  after another: 29.8 mV at ss_cold (same bench), at the cost of about 3 ns of wake-up time.
+- **Test path of unequal depth** (review B1). TSELP was NOR(TB, TEB), one inverter later than
+  TSELN = NOR(T, TEB), and its rise came through two series minimum pfets. Now TN = INV(T) and
+  TD = T through an always-on pass gate leave T at the same depth, and each OAI21 rises through
+  W=2 pfets and falls through a W=0.42 L=0.5 nfet: the on-going switch leads, as in the data path.
+  T itself comes from flops in the sequencer (registered from the decoded next state), so the
+  0111 to 1000 decode hazard never reaches the switches.
+- **Entry into test mode broke before it made: 179 mV tail dip** (tails bench, schematic core,
+  tt, cells 5 to 7, code 127 to all-off). TEB acted on the slices' data path directly (the
+  off-going gate two stages after TEB) and on the on-going one through the test select (three
+  stages). Fix: the slices take TEBS, which falls a delay after TEB; 23 mV. That made the exit
+  break before it made (233 mV at tt, cells 8 to 11 from all-on to code 127): TEB now rose
+  faster than TEBS, whose load is four times larger. Fix: TEB = NOR(TEST_EN, TED) and TEBS =
+  NAND(TEST_EN, TED) with TED a delayed copy of TEST_EN, so each edge reaches the on-going side
+  first; 9 mV at the exit, 23 mV at worst over every step at tt and 17 mV at ss_cold (tails,
+  schematic core).
+- **The tail dip of a test step is read against the tail's level just before the step**, not one
+  period earlier as at the carry: steps 10 ns apart put the previous step's transient in that
+  period (a 96 mV false dip at the off to cell 6 step at tt).
+- **Depth alone is not the fault that matters.** With the new sizes kept and only TSELN's gates
+  taken back to T (one stage early), the worst test-step dip stays 23 mV at tt (tails, schematic
+  core); with the old test select's sizes as well (minimum series pfets, short pull-down) it is
+  191 mV. The planted fault restores both.
