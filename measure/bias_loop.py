@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
-from model.characterise import circuit_text, run_ngspice
+from measure.decks import circuit_text, run_ngspice
 
 MODES = ("awake", "pd")
 INJECTIONS = ("vinj", "iinj")
