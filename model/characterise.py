@@ -427,9 +427,10 @@ def output_sides(p, vdd):
 
 
 def wake_figures(t, vd, t_pd, final, lsb):
-    """Wake-up time (last time |vd - final| > 0.5 LSB, from PD falling) and peak |vd - final|."""
+    """Wake-up time (last time |vd - final| > 0.5 LSB, from PD falling) and the excursion of vd
+    outside the band between 0 and final."""
     return {"wake_t_ns": settle.settle_time(t, vd, t_pd, t[-1], final, 0.5 * abs(lsb)) * 1e9,
-            "wake_peak_mv": wakeup.peak(t, vd, t_pd, final) * 1e3}
+            "wake_excursion_mv": wakeup.excursion(t, vd, t_pd, final) * 1e3}
 
 
 def test_figures(t, vd, edges, finals, lsb):

@@ -428,13 +428,13 @@ def test_fit_fails_on_a_garbled_record():
 
 def test_wake_figures_known_answer():
     """vd settling from 100 LSB off with tau = 10 ns from PD at 20 ns: 0.5 LSB band left after
-    10 ns x ln(200); peak 100 LSB, 200 mV."""
+    10 ns x ln(200); excursion past final 100 LSB, 200 mV."""
     lsb = 2e-3
     t = np.linspace(0, 200e-9, 200001)
     vd = 0.255 + 100 * lsb * np.exp(-(t - 20e-9) / 10e-9) * (t >= 20e-9) - 0.255 * (t < 20e-9)
     out = characterise.wake_figures(t, vd, 20e-9, 0.255, lsb)
     assert out["wake_t_ns"] == pytest.approx(10 * math.log(200), rel=1e-3)
-    assert out["wake_peak_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert out["wake_excursion_mv"] == pytest.approx(200.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("rise_error, fall_error", [(0.3, 0.1), (0.1, 0.3)])

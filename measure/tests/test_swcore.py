@@ -10,11 +10,11 @@ def slices_per_port(text):
     top = text[text.index(".subckt nagsteer_swcore "):]
     slices = {f"{p}{b}": 0 for b in range(8) for p in ("Q", "QB")}
     for line in top.splitlines():
-        m = re.match(r"XC\d+ VDD VSS (Q\d) (QB\d) \S+ TEB WAKEB PDS \S+ IOUTP IOUTN nagsteer_swcore_cell(\d+)", line)
+        m = re.match(r"XC\d+ VDD VSS (Q\d) (QB\d) \S+ TEB TEBS WAKEB PDS \S+ IOUTP IOUTN nagsteer_swcore_cell(\d+)", line)
         if m:
             slices[m.group(1)] += int(m.group(3))
             slices[m.group(2)] += int(m.group(3))
-        m = re.match(r"XD(Q\d|QB\d) VDD VSS (\S+) TEB nagsteer_swcore_dummy n=(\d+)", line)
+        m = re.match(r"XD(Q\d|QB\d) VDD VSS (\S+) TEBS nagsteer_swcore_dummy n=(\d+)", line)
         if m:
             assert m.group(1) == m.group(2), line
             slices[m.group(1)] += int(m.group(3))
