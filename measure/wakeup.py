@@ -30,11 +30,12 @@ def release_margin(t, wakeb, latches, t_from, vdd):
     """Time from the last latch output reaching its new level to WAKEB rising, both after t_from.
 
     Positive when the switches leave power-down only once the latches hold the code taken after
-    PD fell. Fails if WAKEB never rises or a latch output never moves.
+    PD fell. None when WAKEB never rises after PD falls (no wake pulse), so that no margin is
+    printed and its row fails; fails if a latch output never moves.
     """
     rise = [x for x in waves.crossings(t, wakeb, vdd / 2, rising=True) if x > t_from]
     if not rise:
-        raise ValueError("WAKEB never rises after PD falls")
+        return None
     moved = []
     for q in latches:
         edges = [x for x in np.concatenate([waves.crossings(t, q, vdd / 2, rising=True),
@@ -76,13 +77,16 @@ def measure(finals, runs, vdd):
             out[f"excursion_{key}_mv"] = excursion(t, vd, fall[0], final) * 1e3
             out[f"dip_ioutp_{key}_mv"] = dip(t, vp, fall[0], floor_p) * 1e3
             out[f"dip_ioutn_{key}_mv"] = dip(t, vn, fall[0], floor_n) * 1e3
-            out[f"release_{key}_ns"] = release_margin(t, wakeb, latches, fall[0], vdd) * 1e9
+            margin = release_margin(t, wakeb, latches, fall[0], vdd)
+            if margin is not None:
+                out[f"release_{key}_ns"] = margin * 1e9
     keys = [f"{name}_{code}" for name in runs for code in CODES]
     out["t_wake_ns"] = max(out[f"t_wake_{k}_ns"] for k in keys)
     out["wake_excursion_mv"] = max(out[f"excursion_{k}_mv"] for k in keys)
     out["wake_dip_ioutp_mv"] = max(out[f"dip_ioutp_{k}_mv"] for k in keys)
     out["wake_dip_ioutn_mv"] = max(out[f"dip_ioutn_{k}_mv"] for k in keys)
-    out["wake_release_ns"] = min(out[f"release_{k}_ns"] for k in keys)
+    if all(f"release_{k}_ns" in out for k in keys):
+        out["wake_release_ns"] = min(out[f"release_{k}_ns"] for k in keys)
     out["wake_lsb_mv"] = lsb * 1e3
     return out
 

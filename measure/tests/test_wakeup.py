@@ -108,10 +108,21 @@ def test_pd_that_never_falls_fails():
         wakeup.measure(FINALS, {"start": (t, np.full_like(t, VDD), macros)}, VDD)
 
 
-def test_wakeb_that_never_rises_fails():
-    t, pd, macros = run()
+def test_wakeb_that_never_rises_prints_no_release():
+    """Without a wake pulse WAKEB stays high: the other figures stand, the release has none."""
+    t, pd, macros = run(0.1, -0.1)
     vp, vn, wakeb, q = macros["0"]
-    macros["0"] = (vp, vn, np.zeros_like(t), q)
+    macros["0"] = (vp, vn, np.full_like(t, VDD), q)
+    out = wakeup.measure(FINALS, {"start": (t, pd, macros)}, VDD)
+    assert "wake_release_ns" not in out and "release_start_0_ns" not in out
+    assert out["release_start_255_ns"] == pytest.approx(3.0, abs=0.02)
+    assert out["wake_excursion_mv"] == pytest.approx(100, abs=0.5)
+
+
+def test_latch_that_never_moves_fails():
+    t, pd, macros = run()
+    vp, vn, wakeb, q = macros["255"]
+    macros["255"] = (vp, vn, wakeb, [np.zeros_like(t)] * 8)
     with pytest.raises(ValueError):
         wakeup.measure(FINALS, {"start": (t, pd, macros)}, VDD)
 
