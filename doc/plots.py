@@ -120,23 +120,26 @@ def plot_linearity(spec, out):
 
 
 def plot_wakeup(folder, vdd, out, label):
-    """Both codes after PD falls in the CLK low phase, against the awake levels."""
+    """Both codes after PD falls at the start of the CLK low phase, latches holding the opposite
+    code: vd against the band between 0 and the awake level, and the wake pulse."""
     f = waves.read_wrdata(folder / "wake_final.txt", ["an", "ap", "bn", "bp"])
     finals = (float(f["an"][0] - f["ap"][0]), float(f["bn"][0] - f["bp"][0]))
     lsb = (finals[0] - finals[1]) / 255
-    w = waves.read_wrdata(folder / "wake_low.txt", ["pd", "an", "ap", "bn", "bp"])
-    t, pd, an, ap, bn, bp = waves.unique_times(w["scale"], w["pd"], w["an"], w["ap"], w["bn"], w["bp"])
+    names = ["pd", "an", "ap", "bn", "bp", "wa", "wb"] + [f"q{m}{b}" for m in "ab" for b in range(8)]
+    w = waves.read_wrdata(folder / "wake_start.txt", names)
+    t, pd, an, ap, bn, bp, wa, wb = waves.unique_times(w["scale"], *[w[n] for n in names[:7]])
     fall = waves.crossings(t, pd, vdd / 2, rising=False)[0]
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for ax, (code, vd, final) in zip(axes, (("255", an - ap, finals[0]), ("0", bn - bp, finals[1]))):
+    for ax, (code, vd, final, wake) in zip(axes, (("255", an - ap, finals[0], wa), ("0", bn - bp, finals[1], wb))):
         x = (t - fall) * 1e9
+        ax.axhspan(min(0, final) * 1e3, max(0, final) * 1e3, color="tab:green", alpha=0.12, label="band 0 to final")
         ax.plot(x, vd * 1e3, label="vd")
-        ax.axhline(final * 1e3, color="tab:green", lw=0.8, label="awake level")
+        ax.plot(x, wake / vdd * abs(final) * 1e3 * 0.5, color="tab:gray", lw=0.8, label="WAKEB (scaled)")
         ax.set_xlim(-10, x[-1])
         ax.set_title(f"code {code}", fontsize=10)
         ax.set_xlabel("time from PD falling (ns)")
         ax.grid(alpha=0.3)
-        inset = ax.inset_axes([0.45, 0.12, 0.5, 0.4])
+        inset = ax.inset_axes([0.45, 0.35 if code == "255" else 0.55, 0.5, 0.35])
         inset.plot(x, (vd - final) / abs(lsb))
         inset.axhspan(-0.5, 0.5, color="tab:green", alpha=0.2)
         inset.set_ylim(-3, 3)
@@ -144,8 +147,8 @@ def plot_wakeup(folder, vdd, out, label):
         inset.tick_params(labelsize=6)
         inset.set_title("error (LSB)", fontsize=7)
     axes[0].set_ylabel("differential output (mV)")
-    axes[0].legend(loc="upper right", fontsize=7)
-    fig.suptitle(f"Wake-up, PD falling in the CLK low phase, {label}", fontsize=10)
+    axes[0].legend(loc="lower right", fontsize=6)
+    fig.suptitle(f"Wake-up from the opposite code, PD falling at the start of the CLK low phase, {label}", fontsize=9)
     save(fig, out)
 
 
