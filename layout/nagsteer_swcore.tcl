@@ -19,12 +19,12 @@ set gate4 4.68
 set gate5 5.98
 set switchX 7.25
 set bottomEdge -7.0
-set topEdge [expr {$rows * $row + 4.1}]
+set topEdge [expr {$rows * $row + 5.2}]
 set leftEdge -2.7
 set rightEdge [expr {$pairs * $pairWidth + 2.7}]
 
 # Set the strap slots (tile x, metal2)
-array set slot {ap 0.48 teb 0.9 a 1.32 an 1.74 in 2.16 aStub 2.58 tsel 3.42 pds 4.68 gp 5.10 g 5.52 aPad 5.98}
+array set slot {teb 0.4 ap 0.48 tebs 0.9 a 1.32 an 1.74 in 2.16 aStub 2.58 tsel 3.42 pds 4.68 gp 5.10 g 5.52 aPad 5.98}
 set bottomVia 1.03
 set topVia 4.52
 set switchBottom 0.5
@@ -100,8 +100,9 @@ proc place {cell x y {orient 0}} {
 
 # Make the devices from the kit's generators
 # Keys name the width in hundredths of a um; a trailing L marks a long channel (0.6 um, 0.5 for
-# n042L) and a trailing T a turned device with its gate pad on top. Each entry holds the
-# generated cell and the shift of its origin above the diffusion centre (a top gate pad moves it).
+# n042L, or the length in um written after it) and a trailing T a turned device with its gate pad
+# on top. Each entry holds the generated cell and the shift of its origin above the diffusion
+# centre: a top gate pad moves it 0.155 um on an nfet and 0.18 um on a pfet.
 proc fet {type w l topc} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w $w l $l nf 1 guard 0 topc $topc botc 0]
 }
@@ -109,23 +110,29 @@ proc fet {type w l topc} {
 # Make one cell for each finger size; they serve: n042 MNN2 and the test-select nfets, n042L the
 # test select's WAKEB nfets, n064 MAN1 to MAN3, n074L MNN1, n085L and p252 the dummy's NOR load,
 # n280 the switch, p042 the wake pull-ups, p084 MAP1 to MAP3 and the splitter's pfets, p200 the
-# test select's strong pull-ups, p220 MNP1 and MNP2, n100T and p200T the TEST_EN inverter.
+# test select's strong pull-ups and the NAND pull-ups, p220 MNP1 and MNP2. In the test-enable tile
+# n042L2 and p084L15 are the starved inverter (L = 2 and 1.5 um), n200L1 its MOS cap, n200 the
+# NAND pull-downs, n100T and p400T the NOR.
 foreach {key type w l topc} {
     n042 nfet 0.42 0.15 0
     n042L nfet 0.42 0.5 0
+    n042L2 nfet 0.42 2 0
     n064 nfet 0.64 0.15 0
     n074L nfet 0.74 0.6 0
     n085L nfet 0.85 0.6 0
     n280 nfet 2.8 0.15 1
+    n200 nfet 2.0 0.15 1
+    n200L1 nfet 2.0 1 1
     n100T nfet 1.0 0.15 1
     p042 pfet 0.42 0.15 0
     p084 pfet 0.84 0.15 0
+    p084L15 pfet 0.84 1.5 0
     p200 pfet 2.0 0.15 0
     p220 pfet 2.2 0.15 0
     p252 pfet 2.52 0.15 0
-    p200T pfet 2.0 0.15 1
+    p400T pfet 4.0 0.15 1
 } {
-    set device($key) [list [fet $type $w $l $topc] [expr {0.155 * $topc}]]
+    set device($key) [list [fet $type $w $l $topc] [expr {($type eq "nfet" ? 0.155 : 0.18) * $topc}]]
 }
 
 proc nmos {key x width} {
@@ -172,7 +179,7 @@ proc inputStage {} {
 
     # Reach the straps
     via1 $slot(ap) $topVia h v
-    via1 $slot(teb) $gateY h v
+    via1 $slot(tebs) $gateY h v
     via1 $slot(a) 2.44 h v
     via1 $slot(an) $bottomVia h v
     stack $slot(in) $gateY 4
@@ -345,28 +352,129 @@ rect metal2 9.34 1.01 10.3 1.27
 rect metal2 10.04 1.01 10.3 3.13
 rect metal2 10.04 2.87 12.08 3.13
 
-# Draw the TEST_EN inverter tile, devices turned so that the 1 um nfet fits the nmos row
-# A turned device has its strips across the row and its gate pad on the right.
+# Draw the test-enable tile over the top rows of pairs 2 and 3
+# The left half makes TED, a delayed copy of TEST_EN (a starved inverter with a MOS cap on its
+# drain, then a restoring inverter), and TEBS, their NAND. Its 2 um nfets stand upright in a
+# window of the well. The right half is the NOR that makes TEB, all four devices turned so that the
+# two 4 um pull-ups stack in the pmos row. TEST_EN, TED and TEDB run on metal3 at three heights;
+# each gate reaches its line on a metal2 stub.
 load nagsteer_swcore_testenable
-lassign $device(n100T) cell shift
-place $cell [expr {8.0 + $shift}] [expr {$nmosTop - 0.365}] 90
-lassign $device(p200T) cell shift
-place $cell [expr {7.5 + $shift}] [expr {$pmosBottom + 0.365}] 90
+set enableWindow {7.15 11.48}
+set padY 2.775
+set tedbY 2.775
+set enableY 3.45
+set tedY 4.15
 
-# Wire VSS, TEB, VDD and TEST_EN
-rect metal1 7.5 0 7.8 0.88
-rect metal1 7.5 1.09 7.8 2.28
-rect metal1 6.5 2.49 6.8 $row
-rect metal1 8.645 0.84 8.905 3.2
-stack 7.65 $gateY 3
-stack 8.775 2.9 4 v v
+# Stand a device in the window, its diffusion from 0.5 um up
+proc upright {key x width} {
+    global device
+    lassign $device($key) cell shift
+    place $cell $x [expr {0.5 + $width / 2.0 + $shift}]
+}
+
+# Turn a device with its gate pad on the right (R) or on the left (L)
+proc turned {key x y side} {
+    global device
+    lassign $device($key) cell shift
+    if {$side eq "R"} {
+        place $cell [expr {$x + $shift}] $y 90
+    } else {
+        place $cell [expr {$x - $shift}] $y 270
+    }
+}
+
+# Take a gate or a strip to a metal3 line on a metal2 stub
+proc riser {x y lineY {lower h}} {
+    via1 $x $y $lower v
+    rect metal2 [expr {$x - 0.13}] [expr {min($y, $lineY)}] [expr {$x + 0.13}] [expr {max($y, $lineY)}]
+    via2 $x $lineY
+}
+
+# Draw the starved inverter, the restoring inverter and the NAND pull-ups in the rows
+nmos n042L2 4.3 0.42
+pmos p084L15 4.3 0.84
+gates 4.3 2.0 1.5
+nmos n042 6.55 0.42
+pmos p084 6.55 0.84
+gates 6.55 0.15 0.15
+pmos p200 12.05 2.0
+pmos p200 13.31 2.0
+gates 12.05 0 0.15
+gates 13.31 0 0.15
+
+# Draw the MOS cap and the NAND pull-downs in the window
+upright n200L1 8.3 2.0
+upright n200 9.75 2.0
+upright n200 10.75 2.0
+
+# Tie the sources and the cap to the rails
+rect metal1 3.04 0 3.27 0.93
+rect metal1 3.29 2.86 3.52 $row
+rect metal1 6.215 0 6.445 0.93
+rect metal1 6.215 2.86 6.445 $row
+rect metal1 7.54 0 7.77 0.5
+rect metal1 8.83 0 9.06 0.5
+rect metal1 9.415 0 9.645 0.5
+rect metal1 11.715 4.02 11.945 $row
+rect metal1 13.415 4.02 13.645 $row
+
+# Join TEDB: the starved drains, the restoring gate and the cap
+rect metal1 5.08 0.93 5.56 2.86
+rect metal1 5.56 [expr {$gateY - 0.115}] 6.45 [expr {$gateY + 0.115}]
+stack 5.195 $tedbY 3 v
+stack 8.3 $padY 3
+rect metal3 5.0 [expr {$tedbY - 0.15}] 8.5 [expr {$tedbY + 0.15}]
+
+# Join TED's drains and take it to its line
+via1 6.77 1.14 v v
+via1 6.77 2.44 v v
+rect metal2 6.64 1.14 6.9 $tedY
+via2 6.77 $tedY
+
+# Wire the NAND: the series node, then TEBS from both sides onto the line at gateY
+rect metal1 9.855 0.5 10.645 0.75
+stack 10.97 $gateY 3
+rect metal1 12.155 2.3 13.205 2.6
+rect metal1 12.55 1.5 12.81 2.6
+stack 12.68 $gateY 3
+
+# Draw the NOR: two turned nfets in the nmos row, the series pull-ups stacked above
+turned n100T 22.8 [expr {$nmosTop - 0.365}] R
+turned n100T 24.6 [expr {$nmosTop - 0.365}] R
+turned p400T 24.3 [expr {$pmosBottom + 0.365}] R
+turned p400T 24.3 [expr {$pmosBottom + 1.365}] L
+
+# Wire the NOR: VSS below, TEB to the pair's TEB strap, the series node and VDD
+rect metal1 22.3 0 23.3 0.88
+rect metal1 24.1 0 25.1 0.88
+rect metal1 22.3 1.09 23.3 1.77
+rect metal1 24.1 1.09 25.1 1.77
+rect metal1 18.22 1.47 25.1 1.77
+rect metal1 22.3 1.77 22.6 2.28
+via1 18.4 1.62 h v
+rect metal1 24.0 2.49 24.6 3.28
+rect metal1 24.0 3.49 24.6 $row
+
+# Reach the lines: TEST_EN, TED and TEST_EN's input from metal4
+riser 4.3 $gateY $enableY
+riser 9.75 $padY $tedY
+riser 10.75 $padY $enableY
+riser 12.05 $gateY $enableY
+riser 13.31 $gateY $tedY
+riser 23.575 0.985 $enableY v
+riser 25.375 0.985 $tedY v
+riser 26.62 2.385 $enableY v
+riser 21.98 3.385 $tedY v
+rect metal3 4.11 [expr {$enableY - 0.15}] 26.81 [expr {$enableY + 0.15}]
+rect metal3 6.58 [expr {$tedY - 0.15}] 25.565 [expr {$tedY + 0.15}]
+via3 8.775 $enableY
 
 # Plan the rows
 # Pair b holds bit b. Each entry: kind, cell or group, first row, last row. Bits 2 to 4 start at
 # row 2: a group of one to four slices on the bottom row ran 1 to 3 ps late.
 set plan(0) {slice 0 27 27 dummy Q0 28 34 select 0 35 35}
 set plan(1) {slice 1 18 18 dummy Q1 19 33 select 1 34 34}
-set plan(2) {slice 2 2 2 dummy Q2 3 33 select 2 34 34 inverter - 35 35}
+set plan(2) {slice 2 2 2 dummy Q2 3 33 select 2 34 34 enable - 35 35}
 set plan(3) {slice 3 2 3 dummy Q3 4 33 select 3 34 34}
 set plan(4) {slice 4 2 5 dummy Q4 6 33 select 4 34 34}
 set plan(5) {slice 5 0 7 dummy Q5 8 31 select 5 32 32}
@@ -426,7 +534,7 @@ for {set p 0} {$p < $pairs} {incr p} {
                     tile nagsteer_swcore_dummy $p $r N
                 }
                 select { tile nagsteer_swcore_testselect $p $r P }
-                inverter { tile nagsteer_swcore_testenable $p $r P }
+                enable { tile nagsteer_swcore_testenable $p $r P }
             }
         }
         set y0 [expr {$r0 * $row + 0.1}]
@@ -462,12 +570,23 @@ for {set p 0} {$p < $pairs} {incr p} {
             rect metal3 [expr {[sideX $p P $wakeStrapX] - 0.19}] [expr {$y - 0.15}] [expr {[sideX $p N $wakeStrapX] + 0.19}] [expr {$y + 0.15}]
             foreach side {P N} { via2 [sideX $p $side $wakeStrapX] $y }
         }
-        if {$kind eq "inverter"} { set inverterAt [list $p $r0] }
-        if {$kind eq "select" || $kind eq "inverter"} {
+
+        # Tie a select row's TEB gates to the pair's TEB straps
+        if {$kind eq "select"} {
             set y [rowY $r0 $gateY]
-            rect metal3 [expr {$p * $pairWidth + 0.71}] [expr {$y - 0.15}] [expr {$p * $pairWidth + 17.29}] [expr {$y + 0.15}]
-            via2 [expr {$p * $pairWidth + 0.9}] $y
-            via2 [expr {$p * $pairWidth + 17.1}] $y
+            rect metal3 [expr {[sideX $p P $slot(teb)] - 0.19}] [expr {$y - 0.15}] [expr {[sideX $p N $slot(teb)] + 0.19}] [expr {$y + 0.15}]
+            foreach side {P N} { via2 [sideX $p $side $slot(teb)] $y }
+        }
+
+        # Tie the test-enable tile's TEBS to the TEBS straps of both pairs it covers
+        if {$kind eq "enable"} {
+            set enableAt [list $p $r0]
+            set kindAt([expr {$p + 1}],$r0) enable
+            set y [rowY $r0 $gateY]
+            rect metal3 [expr {$p * $pairWidth + 0.71}] [expr {$y - 0.15}] [expr {($p + 2) * $pairWidth - 0.71}] [expr {$y + 0.15}]
+            foreach q [list $p [expr {$p + 1}]] {
+                foreach side {P N} { via2 [sideX $q $side $slot(tebs)] $y }
+            }
         }
     }
     set firstRow($p) [expr {$p >= 2 ? 0 : $first}]
@@ -508,9 +627,9 @@ foreach index [array names selectRows] {
     }
 
     # Bring T in from the top edge onto the tile's T track, clear of the TEST_EN line in the
-    # inverter's pair
+    # test-enable tile's pair
     set stubSlot $selectStubX($testRow)
-    if {[lindex $inverterAt 0] == $p} { set stubSlot $selectStubX(32) }
+    if {[lindex $enableAt 0] == $p} { set stubSlot $selectStubX(32) }
     set stubX [expr {$p * $pairWidth + $stubSlot}]
     set stubY [rowY $testRow $selectTrackY]
     via3 $stubX $stubY
@@ -547,20 +666,26 @@ for {set p 2} {$p < $pairs} {incr p} {
 }
 
 # Bring TEST_EN in from the top edge
-lassign $inverterAt p r
+lassign $enableAt p r
 set x [expr {$p * $pairWidth + 8.775}]
-rect metal4 [expr {$x - 0.15}] [rowY $r 2.9] [expr {$x + 0.15}] $topEdge
+rect metal4 [expr {$x - 0.15}] [rowY $r $enableY] [expr {$x + 0.15}] $topEdge
 
 # Draw each pair's global straps, Q buses and output lines
 set shields {-1.2 0.44 1.2 0}
 set tebLineY [expr {$rows * $row + 0.8}]
-set pdsLineY [expr {$rows * $row + 1.9}]
-set wakeLineY [expr {$rows * $row + 3.0}]
+set tebsLineY [expr {$rows * $row + 1.9}]
+set pdsLineY [expr {$rows * $row + 3.0}]
+set wakeLineY [expr {$rows * $row + 4.1}]
 for {set p 0} {$p < $pairs} {incr p} {
     set y0 [expr {$firstRow($p) * $row + 0.1}]
     foreach side {P N} {
-        strap [sideX $p $side $slot(teb)] $y0 [expr {$tebLineY + 0.25}]
-        via2 [sideX $p $side $slot(teb)] $tebLineY
+        strap [sideX $p $side $slot(tebs)] $y0 [expr {$tebsLineY + 0.25}]
+        via2 [sideX $p $side $slot(tebs)] $tebsLineY
+
+        # Run TEB from its line down to the pair's first select row
+        set x [sideX $p $side $slot(teb)]
+        strap $x [expr {[rowY $firstSelect($p) $gateY] - 0.185}] [expr {$tebLineY + 0.185}]
+        via2 $x $tebLineY
 
         # Lift PDS to metal4 at the foot of the select rows, whose tiles need the metal2 over it
         set x [sideX $p $side $slot(pds)]
@@ -583,7 +708,7 @@ for {set p 0} {$p < $pairs} {incr p} {
         # Without them each QB bus couples 4 fF to the next bit's Q bus, which at the major carry
         # moves against it on bits 0 to 5 and with it on bit 6, and bit 7's buses couple 3 fF
         # to the output lines.
-        # The outer shield meets VSS beside the TEB strap, through a short metal4 arm.
+        # The outer shield meets VSS beside the TEBS strap, through a short metal4 arm.
         foreach {offset arm} $shields {
             set x [sideX $p $side [expr {$slot(in) + $offset}]]
             set tieX [sideX $p $side [expr {$slot(in) + $offset + $arm}]]
@@ -610,8 +735,11 @@ for {set p 0} {$p < $pairs} {incr p} {
     }
 }
 
-# Draw the TEB, PDS and WAKEB lines along the top and the output trunks along the bottom
-rect metal3 $leftEdge [expr {$tebLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$tebLineY + 0.25}]
+# Draw the TEB, TEBS, PDS and WAKEB lines along the top and the output trunks along the bottom
+# TEB runs outermost, beside TEBS alone: beside WAKEB, which a weak pull-up holds, its fall at
+# test-mode entry coupled 50 fF into WAKEB.
+rect metal3 [expr {$slot(teb) - 0.19}] [expr {$tebLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$tebLineY + 0.25}]
+rect metal3 $leftEdge [expr {$tebsLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$tebsLineY + 0.25}]
 rect metal3 $leftEdge [expr {$pdsLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$pdsLineY + 0.25}]
 rect metal3 $leftEdge [expr {$wakeLineY - 0.25}] [expr {$pairs * $pairWidth}] [expr {$wakeLineY + 0.25}]
 rect metal5 5.4 -2.6 $rightEdge -0.6
@@ -620,10 +748,14 @@ rect metal5 5.4 -6.2 $rightEdge -4.2
 # Draw the rails, taps and wells
 # Slice rows keep their well off the switches; every other row has one well across the pair.
 proc wells {p r} {
-    global kindAt pairWidth
+    global kindAt pairWidth enableWindow enableAt
     set x [expr {$p * $pairWidth}]
     if {[info exists kindAt($p,$r)] && $kindAt($p,$r) eq "slice"} {
         return [list $x [expr {$x + 6.525}] [expr {$x + 11.475}] [expr {$x + $pairWidth}]]
+    }
+    if {[info exists kindAt($p,$r)] && $kindAt($p,$r) eq "enable" && [lindex $enableAt 0] == $p} {
+        lassign $enableWindow left right
+        return [list $x [expr {$x + $left}] [expr {$x + $right}] [expr {$x + $pairWidth}]]
     }
     return [list $x [expr {$x + $pairWidth}]]
 }
