@@ -16,7 +16,7 @@ headline is a major-carry glitch of at most 3 pV.s.
                 └── PDS (PD, its fall delayed until the boost legs are up) ──► swcore
 ```
 
-The switch core is drawn in Magic (layout/nagsteer_swcore.tcl, 149 x 195 um) and every whole-DAC
+The switch core is drawn in Magic (layout/nagsteer_swcore.tcl, 149 x 196 um) and every whole-DAC
 bench runs on its extraction; the bias, array, latches and clock buffer are hand-written SPICE.
 The test-mode sequencer is SystemVerilog (rtl/nagsteer_seq.sv), checked in Icarus and routed on
 the kit's sky130hd standard cells by the stock OpenROAD flow, which writes it as SPICE
@@ -54,7 +54,8 @@ took 2285 s; its largest parts are the 120 linearity runs (about 5500 core-secon
 folders' file times, down from 30420 in CI run G once each DC point starts from the one before) and
 the 120 model runs (about 6500). The extracted core of CI run I held 3364 transistors, 470 after its parallel
 fingers were merged, and 2671 capacitors; with the test select of equal depth drawn it holds 3436,
-542 after merging, and 3110 capacitors (make extracted on commit ee36191).
+542 after merging, and 3110 capacitors (make extracted on commit ee36191), and with TEB and TEBS
+drawn 3447, 553 and 3276 (make extracted on commit 5d16758).
 
 ## Commands
 

@@ -285,8 +285,8 @@ less that off. The model_glitch bench adds the forms, fitted to a wake-up from p
 
 ## Layout
 
-The switch core measures 149 x 195 um, 29088 um2 (signoff's area figure, `signoff run
-signoff/swcore.toml` on commit ee36191; picture in doc/plots/layout.png, from layout/plot.py). Its
+The switch core measures 149 x 196 um, 29253 um2 (signoff's area figure, `signoff run
+signoff/swcore.toml` on commit 5d16758; picture in doc/plots/layout.png, from layout/plot.py). Its
 ports: Q, QB, T and TEST_EN on metal4 at the top edge, the tails C0 to C11 on metal3 at the
 bottom, IOUTP and IOUTN on metal5 at the right, PDS and WAKEB on metal3 at the top left, VDD and
 VSS on metal2 at the left.

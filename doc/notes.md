@@ -176,6 +176,68 @@ ee36191 (SIGNOFF PASS; "the swcore run") or from `signoff sim` of the named benc
   started after it stops with "there is no file build/layout/nagsteer_swcore.merged.spice".
   Run `make extracted` before a whole-DAC bench.
 
+## nagsteer_swcore, layout of TEB and TEBS
+The test-enable tile covers the top row of pairs 2 and 3, where no select row sits. Its left half
+holds the starved inverter (L = 2 and 1.5 um), the MOS cap on TEDB, the restoring inverter and the
+NAND of TEBS. The 2 um nfets of the cap and of the NAND pull-down stand upright in a 4.3 um window
+of the well, since the nmos row takes at most 0.875 um. The right half holds the NOR of TEB with
+its four devices turned, so that the two 4 um pull-ups stack in the pmos row. TEBS keeps the old
+straps and line and reaches every slice's and dummy's mode input. TEB has a line of its own along
+the top and a metal2 strap down each side of every pair to its first select row, where each select
+row's metal3 line at gateY is tied to it. Figures below are from `signoff run signoff/swcore.toml
+-j 2` on commit 5d16758 (SIGNOFF PASS; "the TEBS swcore run"), from `signoff sim
+signoff/nagsteer.toml tails --corner C` on the merged extraction of the same layout ("the tails
+runs"), or from ngspice on copies of those run folders with more nodes saved or the netlist edited
+as stated ("a copy").
+
+| failure | fix |
+|---|---|
+| TEB coupled 49.9 fF into WAKEB, 40 % of WAKEB's 123 fF of wire (make extracted, first cut): its strap ran 0.29 um from the WAKEB strap and its line beside the WAKEB line. A weak pull-up (W = 0.42, L = 3) holds WAKEB, and TEB falls at every test-mode entry | TEB strap at x = 0.4, beside the TEBS strap; TEB line outermost, beside the TEBS line alone (the top edge moves up 1.1 um): 15.8 fF to WAKEB, 33.1 fF to TEBS |
+| test_settle missed at ss_cold on the extraction, 0.068 LSB against 0.05 (the tails runs) | not mended; see below |
+
+- **DRC and LVS** were clean at the first run of the tile. The core is 149 x 196 um, 29253 um2.
+- **Device counts** (make extracted, commit 5d16758): 3447 transistors, 553 after
+  layout/merge_fingers.py, and 3276 capacitors, against 3436, 542 and 3110 with the single TEB.
+- **Cell spread** 2.586, 2.021, 2.457 and 1.992 ps at tt, ss_cold, ss_hot and ff_hot (the TEBS
+  swcore run), against 2.880, 1.418, 2.559 and 2.163 with the single TEB (the swcore run on
+  ee36191 above). out_cap 408.0, 404.3, 412.5 and 413.2 fF and out_cap_match 0.369, 0.356, 0.353
+  and 0.383 % are unchanged.
+- **Tails on the extraction** (the tails runs, and `--schematic` runs of the same bench): the
+  TEST_EN entry dips the tails by 17.2 mV at tt and 14.2 mV at ss_cold, against 23.3 and 17.0 mV
+  on the schematic. The exit dips them by 7.5 and 5.6 mV. The largest dip is the cell 6 to cell 7
+  step, 21.4 and 17.7 mV, so tail_dip holds.
+
+  | step, dip in mV | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic |
+  |---|---|---|---|---|
+  | entry, all-off (dip_step0_off_mv) | 17.17 | 23.32 | 14.19 | 16.99 |
+  | all-on | 8.05 | 4.73 | 6.73 | 6.11 |
+  | all-off | 7.96 | 6.31 | 6.84 | 5.67 |
+  | cell 6 | 0.55 | 1.34 | 0.82 | 1.79 |
+  | cell 7 | 21.45 | 19.22 | 17.75 | 16.09 |
+  | all-on | 13.38 | 13.38 | 10.91 | 10.91 |
+  | exit, service (dip_step6_service_mv) | 7.54 | 8.89 | 5.57 | 5.63 |
+  | major carry, larger direction | 15.98 | 11.87 | 9.14 | 9.79 |
+  | test_settle, LSB | 0.0460 | 0.0024 | 0.0681 | 0.0064 |
+
+- **Why test_settle is missed at ss_cold**: the all-off state after entry stands 0.068 LSB from its
+  DC level 9.7 ns after TEST_EN rises (limit 0.05), and 0.046 LSB at tt; every other state is
+  within 0.015 LSB. Two causes, both in the wiring. First, the TEBS network carries 805 fF of wire,
+  541 fF of it to the A and AP straps beside its straps, where the NAND was sized for about 0.5 pF
+  of gates. At tt TEBS crosses half supply at 74.6 ns against 73.2 ns on the schematic, so both
+  switches of cell 6 stay on for 3.3 ns instead of 2.0 ns (a copy of each tt run). Second, the 24
+  TSEL nets couple 97 fF into PDS: 28 fF from cell 11's TSEL jog beside the PDS strap of pair 7,
+  most of the rest from the long TSEL straps of cells 1 to 5 and 7. The single-TEB layout had the
+  same coupling. At entry the twelve TSELN rise together and kick PDS up by 49 mV (10 mV on the
+  schematic), and at 80 ns VBN still stands 95 uV low (13 uV on the schematic), recovering with a
+  time constant of about 4 ns (copies of both ss_cold runs). On copies of the extracted run: the NAND
+  pull-downs doubled give 0.042 LSB, the TSEL-to-PDS capacitors moved to VSS give 0.025, both give
+  -0.001, and the TEB and TEBS capacitors to WAKEB moved to VSS give 0.070. With the single-TEB
+  extraction (commit e6e3f5a) in place of the core, the same instant stands 1.2 LSB off. Not mended
+  here: the NAND's sizes are the schematic's, and the driver that holds PDS is the bias's.
+- **WAKEB still dips at entry**, by 188 mV at tt and 175 mV at ss_cold against 6 mV on the
+  schematic at tt (copies), from the 27 fF that TEB and TEBS keep to it. The settling does not
+  change when that coupling is taken away (above).
+
 ## Extraction in the whole-DAC benches
 - **3364 transistors in the extracted core** (signoff extract, 17 s). Every finger of the 302
   compensation dummies and the twelve cells' slices is its own device. On the schematic, the
