@@ -53,7 +53,7 @@ extracted: layout
 # Run each block's shortest bench once at the crossings of the specification's ranges (outside CI);
 # the logs land in build/crossings.
 CROSSINGS := x_ss_hv_cold x_ff_lv_hot x_ff_hv_cold x_ss_rc_low x_ff_rc_high
-CROSSING_BENCHES := startup fullscale margin latch dtiming zout powerdown glitch
+CROSSING_BENCHES := startup fullscale margin latch dtiming zout powerdown glitch wakeup tails
 crossings: $(PY) extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings

@@ -72,12 +72,16 @@ XMD2N N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMD2P N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ restoring inverter
 * PDS = NAND(PDB, N2): high at once when PD rises; when the delayed N2 rises it falls as a ramp,
 * pulled down by eight unit sources (~160 uA): the switch gates rise as it passes their
-* threshold, and with WAKEB low the tails recharge from both outputs over ~0.9 ns (tt)
+* threshold, and with WAKEB low the tails recharge from both outputs over ~0.9 ns (tt). Once the
+* ramp is done N3 cuts the sources off and N4 holds PDS down hard: a kick on PDS through the
+* sources' gates would otherwise reach VBN.
 XMS1N PDS PDB NS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down switch
-XMS2N NS N2 NS2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down switch
+XMS2N NS N2 NS3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series pull-down switch
+XMS4N NS3 N3 NS2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ series switch: open once the wake pulse has begun
 XMS3N NS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=8 $ 8 unit sources on VBN: the ramp tracks IREF at every corner
 XMS1P PDS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ prompt rise of PDS into ~0.5 pF
 XMS2P PDS N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ parallel pull-up
+XMS5N PDS N4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds PDS at VSS in service
 * ---- WAKEB: low at once when PDS rises, high a wake pulse after PDS has fallen. While it is low the
 * switch core holds both switches of every pair on, so the tails recharge from both outputs alike.
 XMW0N X PDS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ low threshold: X rises once PDS is nearly down
