@@ -416,6 +416,29 @@ def fit_form(t, joined, left, t_event, current, delay_span):
             "off": [float(b) for b in off_terms], "rms": rms}
 
 
+def fit_wake(t, vp, vn, t_pd, final, full, empty, current):
+    """The wake form, fitted from the release: the moment vd leaves 0 for its code.
+
+    While the wake pulse holds both switches of every pair on, the outputs share the cells'
+    current and vd stays 0; the model holds its power-down state until the form's delay instead,
+    which gives the same vd. So the form is fitted from 0.5 ns before the release, each output
+    starting from its level there, with the delay free from 0.5 ns before the release to 1 ns after.
+    """
+    vd = vn - vp
+    after = (t > t_pd) & (np.abs(vd) > 0.02 * abs(final))
+    if not after.any():
+        raise ValueError("vd never leaves 0 for its code in the wake-up record")
+    release = t[np.argmax(after)]
+    window = t >= release - 0.5e-9
+    start = np.argmax(window)
+    joined = dict(full, before=float(vp[start]), jump=0.0)
+    left = dict(empty, before=float(vn[start]), jump=0.0)
+    begin = release - 0.5e-9
+    form = fit_form(t[window], (vp[window], joined), (vn[window], left), begin, current, (0.0, 1.5e-9))
+    form["delay"] += begin - t_pd
+    return form
+
+
 def output_sides(p, vdd):
     """The model's two output states at code 255 and all-off: nothing on it (empty), every cell (full)."""
     g_load, c_load = 1 / LOAD_OHM, LOAD_FARAD + p["c_fixed"]
@@ -474,8 +497,7 @@ def dynamics(folder, header, netlist, vdd, p):
     current = p["current"].sum()
     q = p["charge"].sum(axis=0)
     empty, full = output_sides(p, vdd)
-    forms = {"wake": fit_form(t, (vp, dict(full, before=vdd, jump=0.0)), (vn, dict(empty, before=vdd, jump=0.0)),
-                              t_pd[0], current, (0.0, 30e-9))}
+    forms = {"wake": fit_wake(t, vp, vn, t_pd[0], vd_on, full, empty, current)}
     for name, edge, cells_to, cells_from in (("test_rise", edges[0], (xp, q[0]), (xn, q[1])),
                                              ("test_fall", edges[1], (xn, q[3]), (xp, q[2]))):
         joined = dict(full, before=vdd, jump=-cells_to[1] / empty["capacitance"])

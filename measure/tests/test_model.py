@@ -414,6 +414,32 @@ def test_fit_recovers_a_known_form():
     assert np.max(VDD - again) == pytest.approx(np.max(VDD - vp), rel=0.01)
 
 
+def test_wake_fit_starts_at_the_release():
+    """Both outputs hold the shared level (half the current each, vd = 0) from 8 ns after PD until
+    a release at 20 ns, then settle as a known form: the fitted delay is the release within 50 ps,
+    and the model's vd from it matches the record within 0.05 LSB after the release's spike."""
+    form = wake_form(delay=20e-9, on=(0.0, 0.0, 0.02, 0.0), off=(0.0, 0.0, 0.0, 0.0))
+    t, vp, vn, empty, full = synthetic_wake(form)
+    current = 255 * ILSB
+    shared = VDD - current / 2 * 50.0
+    plateau = (t > 38e-9) & (t < 50e-9)
+    vp, vn = np.where(plateau, shared, vp), np.where(plateau, shared, vn)
+    fitted = characterise.fit_wake(t, vp, vn, 30e-9, vn[-1] - vp[-1], full, empty, current)
+    assert fitted["delay"] == pytest.approx(20e-9, abs=50e-12)
+    s = t - 30e-9 - fitted["delay"]
+    again = characterise.output_wave(s, dict(full, before=VDD, jump=0.0), current, fitted["taus"], [-a for a in fitted["on"]])
+    other = characterise.output_wave(s, dict(empty, before=VDD, jump=0.0), current, fitted["taus"], fitted["off"])
+    late = t > 52e-9
+    assert np.max(np.abs((other - again) - (vn - vp))[late]) < 0.05 * 50 * ILSB
+
+
+def test_wake_fit_without_a_release_fails():
+    form = wake_form(delay=20e-9)
+    t, vp, vn, empty, full = synthetic_wake(form)
+    with pytest.raises(ValueError):
+        characterise.fit_wake(t, vp, vp, 30e-9, 0.255, full, empty, 255 * ILSB)
+
+
 def test_fit_fails_on_a_garbled_record():
     form = wake_form()
     t, vp, vn, empty, full = synthetic_wake(form)
