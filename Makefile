@@ -16,8 +16,10 @@ $(PY): requirements.txt
 signoff: $(PY) extracted flow
 	signoff run signoff/nagsteer.toml
 
+# Four runs at a time: an ngspice run of the drawn core takes 3.5 to 5 GB, and eight at once ran
+# the machine out of memory.
 swcore: $(PY) layout
-	signoff run signoff/swcore.toml
+	signoff run signoff/swcore.toml -j 4
 
 pytest: $(PY)
 	$(PY) -m pytest -q measure/tests

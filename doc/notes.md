@@ -689,8 +689,9 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   one. Rerun of sample 18 at ss_cold (by hand as above, the code of this note) with `mult` set to m
   on the core's 282 merged devices: the bit-7 rise/fall differences fall from 33.8, 29.4, 0.8 and
   41.8 ps to 13.9, 11.9, 2.7 and 16.5 ps, and sfdr from 61.31 to 65.01 dBc, the quantisation
-  limit. The worst sample of the sfdr row thus comes from the merge, not from the circuit. Not
-  changed here: the merge is the layout's; the row holds either way.
+  limit. The worst sample of the sfdr row thus comes from the merge, not from the circuit. Fix:
+  layout/merge_fingers.py now writes mult = m beside m, so a merged device's draw is the mean of
+  its fingers' (CI run K's figures).
 - **Run time of the sampled characterisation after the B4 fix**: 48 to 65 s a sample at ss_cold
   against 71 to 76 s before (from characterise.sp to the end of command.log in the signoff sim
   runs above, one core, the machine shared); side by side by hand, 53 and 56 s against 64 and
@@ -778,3 +779,34 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   taken back to T (one stage early), the worst test-step dip stays 23 mV at tt (tails, schematic
   core); with the old test select's sizes as well (minimum series pfets, short pull-down) it is
   191 mV. The planted fault restores both.
+- **On the drawn core the weak WAKEB pull-up was too slow** (wakeup bench on the extraction,
+  signoff sim). The WAKEB line carries about 0.1 pF of wire on top of 0.11 pF of gates, so with
+  W=0.42 L=3 WAKEB took 70 ns from 10 to 90 % at tt and wake-up took 72.8 ns at tt, 107.6 ns at
+  ss_cold and 102.5 ns at ss_hot, past the 100 ns limit, with an excursion of 0.2 to 2 mV. L=1
+  gave 65.7 and 63.4 ns at tt and ss_cold (excursion 5.6 and 4.2 mV). Landed, with PDS starting
+  sooner (N1's pull-down L=4 to 2), eight unit sources on the PDS ramp instead of four, a shorter
+  wake pulse (N3's cap W=2 to 1) and the pull-up at L=0.5: 46.2, 43.9, 37.8 and 54.1 ns at tt,
+  ss_cold, ss_hot and ff_hot, excursion 4.2, 5.8, 1.7 and 14.9 mV. On that circuit at tt PDS starts
+  to fall 3.5 ns after PD, the tails recharge from 11.8 to 12.6 ns, and WAKEB rises from 18.4 to
+  31.4 ns (10 to 90 %; by hand on a copy of the run folder with the inner nets saved).
+- **Wake-up time aimed at 20 ns, not reached.** After the release vd sits about 2 LSB past final
+  and comes back with about 15 ns: the array current is high while VBN returns from the kick of
+  255 units leaving triode (VBN 0.787 to 0.889 V against 0.859 V awake, VBC 1.008 to 1.495 V
+  against 1.205 V, same hand run). That recovery is the boost legs' (about 30 pF on VBN against
+  about 2.9 mS); a faster release only moves the same tail earlier. The wakeup row's limit is
+  100 ns.
+- **test_settle missed on the drawn core: 0.068 LSB at ss_cold, 0.102 at ss_hot** (tails bench on
+  the extraction with the drawn test enable; 0.0064 LSB on the schematic). The 24 TSEL nets couple
+  about 97 fF into PDS, so a test-mode step kicked PDS by about 49 mV; PDS was held down only
+  through the eight unit sources of its ramp, whose gates are VBN, and the kick reached VBN. Fix:
+  once the wake pulse has begun N3 opens the sources' path and N4 holds PDS at VSS through a W=1
+  nfet: 0.0088, 0.027, 0.044 and 0.0041 LSB at tt, ss_cold, ss_hot and ff_hot. The worst is the
+  TEST_EN entry at ss_hot, where TEBS, with 0.8 pF of wire on it, falls slowly; a NAND of twice
+  the width (0.042 LSB at ss_cold with the old PDS hold, by hand) needs the test-enable tile
+  redrawn and was not landed.
+- **The model's wake form missed the new wake-up** (model_glitch, tt): fitted from PD as a delay
+  and four decaying terms, it gave 54.4 ns and an 82.6 mV excursion against the transistors'
+  45.7 ns and 4.7 mV, since a held plateau and a release are not a sum of decays. Fix: the form is
+  fitted from the release, where vd leaves 0, and the model holds its power-down state until
+  then, which gives the same vd: 45.3 ns and 4.67 mV. The single-ended outputs differ before the
+  release (the model at VDD, the transistors about 130 mV lower with the current shared).
