@@ -5,9 +5,10 @@ nagsteer linearity: DC transfer and weight walk
 .param vdd=1.8
 
 * Speed aids for the points that still fall back to gmin stepping: gmin 1e-11 S across each
-* junction (ten times the default) shortens each fallback; itl2 = 20 and noopiter give up a
-* failing point sooner
-.option gmin=1e-11 itl2=20 noopiter
+* junction (ten times the default) shortens each fallback; noopiter skips the plain operating
+* point before it. itl2 = 50: at 20, dynamic gmin stepping failed at some points and ngspice went
+* on to source stepping and a transient operating point (tt, sample 1: 3 of them, 470 s)
+.option gmin=1e-11 itl2=50 noopiter
 
 * supplies
 Vdd vdd 0 {vdd}
