@@ -5,10 +5,13 @@ nagsteer linearity: DC transfer and weight walk
 .param vdd=1.8
 
 * Speed aids for the points that still fall back to gmin stepping: gmin 1e-11 S across each
-* junction (ten times the default) shortens each fallback; noopiter skips the plain operating
-* point before it. itl2 = 50: at 20, dynamic gmin stepping failed at some points and ngspice went
-* on to source stepping and a transient operating point (tt, sample 1: 3 of them, 470 s)
-.option gmin=1e-11 itl2=50 noopiter
+* junction (ten times the default) shortens each fallback; itl2 = 20 and noopiter give up a
+* failing point sooner. rshunt: 1 GOhm from every node to ground gives the nodes between two off
+* devices (the test selects' stacks) a defined level; without it some points failed every
+* fallback and went on to a transient operating point (tt: 4 of 28 samples, up to 581 s a run).
+* It moves the outputs by up to 0.0058 LSB, a gain, and by at most 3e-4 LSB off a straight line
+* (tt, sample 3, first 176 steps)
+.option gmin=1e-11 itl2=20 noopiter rshunt=1e9
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -56,7 +56,7 @@ Clp vdd ioutp 2p
 Rln vdd ioutn 50
 Cln vdd ioutn 2p
 
-.option gmin=1e-11 itl2=50 noopiter
+.option gmin=1e-11 itl2=20 noopiter
 .control
 * Step each walk point from the one before, as the linearity deck does: a blank circuit read
 * after dropping signoff's hs mode clears it for the sweep.

@@ -69,19 +69,19 @@ alterparam ckop = 0
 alterparam pdop = 0
 alterparam pdt = 30.3n
 reset
-tran 20p 140n 0 200p
+tran 20p 110n 0 200p
 wrdata wake_start.txt v(pda) v(outan) v(outap) v(outbn) v(outbp) v(xa.wakeb) v(xb.wakeb) v(xa.q0) v(xa.q1) v(xa.q2) v(xa.q3) v(xa.q4) v(xa.q5) v(xa.q6) v(xa.q7) v(xb.q0) v(xb.q1) v(xb.q2) v(xb.q3) v(xb.q4) v(xb.q5) v(xb.q6) v(xb.q7)
 
 * PD falls at the end of the CLK low phase
 alterparam pdt = 34.8n
 reset
-tran 20p 145n 0 200p
+tran 20p 115n 0 200p
 wrdata wake_end.txt v(pda) v(outan) v(outap) v(outbn) v(outbp) v(xa.wakeb) v(xb.wakeb) v(xa.q0) v(xa.q1) v(xa.q2) v(xa.q3) v(xa.q4) v(xa.q5) v(xa.q6) v(xa.q7) v(xb.q0) v(xb.q1) v(xb.q2) v(xb.q3) v(xb.q4) v(xb.q5) v(xb.q6) v(xb.q7)
 
 * PD falls just after a rising edge
 alterparam pdt = 35.1n
 reset
-tran 20p 145n 0 200p
+tran 20p 115n 0 200p
 wrdata wake_edge.txt v(pda) v(outan) v(outap) v(outbn) v(outbp) v(xa.wakeb) v(xb.wakeb) v(xa.q0) v(xa.q1) v(xa.q2) v(xa.q3) v(xa.q4) v(xa.q5) v(xa.q6) v(xa.q7) v(xb.q0) v(xb.q1) v(xb.q2) v(xb.q3) v(xb.q4) v(xb.q5) v(xb.q6) v(xb.q7)
 .endc
 .end

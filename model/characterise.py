@@ -135,7 +135,7 @@ def deck(header, netlist, vdd, switches):
                "set ngbehavior=a", "circbyline * continuation", "circbyline .end", "remcirc",
                "set wr_singlescale",
                "* walk; the DC speed aids of the linearity deck for it alone",
-               "option gmin=1e-11 itl2=50 noopiter",
+               "option gmin=1e-11 itl2=20 noopiter",
                "dc vwk 0 13 1",
                "wrdata walk.txt v(ioutn) v(ioutp)",
                "option gmin=1e-12",
