@@ -2,14 +2,15 @@ Nagsteer design review
 ======================
 
 Each case found in the review of the plan (R1 to R10), in the second review (S1, S2), in the
-review of the first circuit (C1 to C12), in that of the top level (T1) and in that of the built
-specification (B1 to B9), with its severity, the
+review of the first circuit (C1 to C12), in that of the top level (T1), in that of the built
+specification (B1 to B9) and in that of the plan's mode changes (P1, P4), with its severity, the
 fix or the reason for none, and the test or run that covers it. Severity: *high* would miss a binding row, *medium* eats a
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
 
-Runs: "CI run I" is ``bash .ci/run`` on a clean clone of commit dc47dc6 (its figures are in
-doc/results.md); "CI run G" the same on commit f25c13c, before the model, the sequencer and the
+Runs: "CI run L" is ``bash .ci/run`` on a clean clone of commit 30883d1 (its figures are in
+doc/results.md); "CI run K", the CI of commit 37fd2f5, failed its spec check after 6187 s, and
+only the tail of its output is on record; "CI run I" the same on commit dc47dc6; "CI run G" the same on commit f25c13c, before the model, the sequencer and the
 top level; "CI run F" the same on commit 95fd387, before the bias and array repairs of C8
 and C9; "sim" is one ``signoff sim`` run of the named bench and
 corner. The switch core is its drawn layout's extraction in every whole-DAC bench.
@@ -187,6 +188,18 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        the seqwalk bench does.
      - seqwalk row, every corner. Open (the slow settling stays): 0.013 LSB at worst against
        0.05 with 50 ns states (CI run I); 0.039 LSB with 40 ns states at ss_cold (sim).
+   * - B1
+     - high
+     - Test mode broke before it made (cause of T1): TSELP came one inverter after TSELN, and a
+       rising TSEL climbed through two series minimum pfets, so the on-going switch was always
+       the later one; tail C8 fell to 0.22 V at ss_cold.
+     - Test select rebuilt: a phase splitter (inverter and always-on pass gate) gives TN and TD
+       at one depth, and two OAI21 gates rise through W=2 pfets and fall through a W=0.42 L=0.5
+       nfet. T from flops in the sequencer. TEST_EN entry and exit ordered by TEB = NOR(TEST_EN,
+       TED) to the selects and TEBS = NAND(TEST_EN, TED) to the slices.
+     - tail_dip row (tails bench: carry, TEST_EN entry and exit, all-off to all-on and back, cell
+       6 to cell 7), every corner; planted fault old_test_select.patch. Closed: tail_dip 25.9 mV at worst over four corners; the
+       fault gives a failing tail_dip (faults 5 of 5 caught) (CI run L).
    * - B2
      - medium
      - The bias is a loop (IREF, reference legs, PG, VBC, master cascode gate) and no bench
@@ -197,6 +210,16 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - bias_loop_awake, bias_loop_pd, iref_step_overshoot and iref_step_ringing rows, every
        corner. Closed (sim): largest \|T\| 0.030 to 0.045, no unity crossing; array current
        overshoot 0.043 to 0.106 %, no ringing.
+   * - B3
+     - high
+     - Wake-up: the tails, at 0 V in power-down, recharged from IOUTP alone; vd went 705 mV past
+       final and VBC was kicked, which set the wake-up time.
+     - WAKEB from the bias holds both switches of every pair on through a wake pulse after PDS
+       falls; PDS falls as a ramp so the tails recharge over about 1 ns from both outputs; WAKEB
+       ramps up so the release is spread.
+     - wake_excursion row (at most 64 mV), every corner, codes 0 and 255, three PD timings, from
+       the opposite code; planted fault no_wake_pulse.patch. Closed: 15.4 mV at worst; the fault gives
+       a failing wake_excursion (caught); wake-up 54.2 ns at worst (CI run L). The single-ended dips are printed: per run and code in the wakeup bench output.
    * - B4
      - medium
      - In a sampled run the model's cell delays and switch charges came from probe copies of the
@@ -211,6 +234,18 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        differences are the cells' own (33.8 and 41.8 ps), sfdr 61.31 dBc (ss_cold, samples 1 to 4
        and 18, design notes). The size of those differences comes from the merged extraction,
        which gives a cell's slices one mismatch draw (design notes).
+   * - B5
+     - medium
+     - The cin bench drove only the Q ports.
+     - cin prints each Q and QB port and every port's share of Q7.
+     - dcc_pair and dcc_share rows (at most 3 %), every corner. Closed: dcc_pair 0.087 %, dcc_share 2.64 % at worst (CI run L); no
+       re-pad.
+   * - B6
+     - medium
+     - The tester passes parts on INL', which no row compared with the sweep.
+     - linearity prints max |INL' - INL| with the LSB from the all-on level, as the tester
+       procedure computes it.
+     - walk_inl row, 30 samples at tt. Closed: 0.00029 LSB (CI run L).
    * - B7
      - medium
      - The model restored every switch at once when PD fell, and moved test-mode cells as in
@@ -224,4 +259,32 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        the transistors' (33 to 48 ns) at four corners, its peak within 3 % at tt, ss_cold and
        ff_hot and 22 % high at ss_hot, its test-mode error 10 ns after a step within 0.12 LSB
        (sim, four corners). The redesigned wake-up circuit needs only the fit rerun.
-
+   * - B8
+     - low
+     - settle took its final as a mean 20 to 30 ns after the edge, not a DC level.
+     - settle judges against awake operating points of codes 255 and 0 and prints the held
+       mean's gap from them.
+     - settle row, every corner. Closed: 1.71 ns at worst; the held means differ from the operating
+       points by the amounts the settle bench prints (CI run L).
+   * - B9
+     - low
+     - The crossings table left out fullscale, margin and latch; the margin row had 1.3 mV to
+       spare at ss_hot without mismatch.
+     - make crossings runs them (and wakeup and tails); make margin-samples runs the margin
+       bench over 30 samples at ss_hot.
+     - make margin-samples: 52.4 mV at worst of 30 samples at ss_hot, 26 below 100 mV. Open: on signoff/pending (design notes). make crossings not rerun in this change.
+   * - P1
+     - high
+     - The wake-up bound failed at t = 0+ by definition, and a bench starting with the latches
+       set could not see the old code steered after PD.
+     - wake_excursion is the excursion outside the band between 0 and final; the wakeup bench
+       starts from the opposite code; the wake_release row shows the switches leave power-down
+       only once the latches hold the new code.
+     - wake_excursion and wake_release rows, every corner. Closed: release margin 14.9 ns (CI run L).
+   * - P4
+     - medium
+     - Test mode within 0.05 LSB at 10 ns was out of reach with the 7 ns decay, and a
+       combinational decode of the walk state glitched at 0111 to 1000.
+     - B1's test path; T registered from the decoded next state in the sequencer.
+     - test_settle row (tails bench, 10 ns after the CLK edge), every corner; seqwalk row on
+       100 MHz tester clocks. Closed: 0.044 LSB at worst (ss_hot); seqwalk 0.016 LSB at worst (CI run L).

@@ -48,14 +48,15 @@ signoff/nagsteer.toml ends SIGNOFF PASS. signoff/pending holds one row, a tool r
 signoff's start-up file puts ngspice in a mode that solves every .dc point from a cold start,
 and the decks that sweep clear it for their sweeps (design notes).
 
-CI run I took 2758 s (46 minutes) for `make test`, as .ci/run prints it, on this machine's 8 cores,
-against the 60 minutes allowed and the 30 aimed at. The simulation phase of signoff/nagsteer.toml
-took 2285 s; its largest parts are the 120 linearity runs (about 5500 core-seconds from their run
-folders' file times, down from 30420 in CI run G once each DC point starts from the one before) and
-the 120 model runs (about 6500). The extracted core of CI run I held 3364 transistors, 470 after its parallel
-fingers were merged, and 2671 capacitors; with the test select of equal depth drawn it holds 3436,
-542 after merging, and 3110 capacitors (make extracted on commit ee36191), and with TEB and TEBS
-drawn 3447, 553 and 3276 (make extracted on commit 5d16758).
+CI run L (`bash .ci/run` on a clean clone of commit 30883d1, 2026-12-24) ended SIGNOFF PASS on
+both configurations and printed `CI wall time: 5565 s` (93 minutes) on this machine's 8 cores,
+over the 60 minutes that the mode-change issue asks for: the 120 linearity runs took 9309
+core-seconds, the 120 model runs 8986, power 2087 s at tt alone, the planted faults 980 s. Its
+figures: glitch 0.662 pV.s, settling 1.71 ns, DNL 0.284 and INL 0.155 LSB (worst of 120
+samples), wake-up 54.2 ns with a 15.4 mV excursion, test-mode tail dip 25.9 mV and state error
+0.044 LSB 9.7 ns after a step, the sequencer's walk on 100 MHz clocks 0.016 LSB, SFDR 64.9 dBc,
+power 10.83 mW, power-down current 53.2 uA (worst corner of each). doc/results.md still holds CI
+run I's table. The extracted core holds 3447 transistors, 553 after merging, and 3276 capacitors.
 
 ## Commands
 

@@ -80,10 +80,15 @@ supply current is then 54.1 uA at ff, 1.98 V, 85 C, on the whole macro with the 
 whose synchronisers and clock gate stay clocked (powerdown bench, CI run I).
 
 **Wake-up.** After PD falls, write the code at the next rising CLK edge; the output is within
-0.5 LSB of its final value within the wake-up time in the table below. Expect an excursion on
-the way: in power-down the unit sources hold their tails at 0 V, and when the switches close the
-tails recharge from IOUTP. The differential output then swings up to 505 to 852 mV, two to three and a half times full scale, away from its final
-value for a few nanoseconds, at every corner (wakeup bench, CI run I). Blank the output, or ignore it, for the wake-up time.
+0.5 LSB of its final value within the wake-up time in the table below. The output stays inside
+the band between its power-down level (vd = 0) and its final value: in power-down the unit
+sources hold their tails at 0 V, and for a wake pulse after PD falls every switch pair holds both
+switches on, so the tails recharge from both outputs alike; then the switches let go one cell
+after another and steer the code taken after PD fell. The differential output leaves that band
+by at most 15.4 mV at any corner (each output's dip below its full-scale level is printed by the
+bench), whether PD falls at the start or the end of the CLK low phase
+or just after a rising edge, from the opposite code (wakeup bench, CI run L). The switches leave
+the wake pulse 14.9 ns or more after the latches have taken the new code.
 
 ## Characteristics
 
@@ -120,8 +125,8 @@ wake-up at tt.
 
 With TEST_EN high and PD low, the test-mode sequencer forces the twelve switch cells through a
 walk of fourteen states, one state for each rising CLK edge, and then starts the walk again. CLK
-is the tester's clock here, and D is ignored. The walk steps at any rate up to 100 MHz, but a
-state's level settles to the accuracy the tester needs only after about 45 ns (below).
+is the tester's clock here, and D is ignored. The walk steps at any rate up to 100 MHz, and each
+state's level is within 0.05 LSB of its DC value by the end of a 10 ns period (below).
 
 | state | T[11:0], hex | units on IOUTP | ideal vd |
 |---|---|---|---|
@@ -170,11 +175,10 @@ reconstructs the whole transfer curve, its DNL and its INL without sweeping 256 
    output (the 2 pF may be the tester's). Hold PD low and TEST_EN low, and let the bias come up
    for at least 1 us after the supply.
 2. Set TEST_EN high with CLK low. Pulse CLK once for each state: the walk steps on each rising
-   edge. Leave at least 50 ns between rising edges and read each level over the last 12.5 ns before the
-   next edge. After a large step the bias returns to its DC point with a time constant of about
-   7 to 10 ns, so a level read too early is off: at ss, 1.62 V, -40 C it was 0.013 LSB from its
-   DC value with 50 ns states, 0.039 LSB with 40 ns states, and up to 0.77 LSB 10 to 15 ns after
-   the edge (seqwalk bench, signoff sim; design notes).
+   edge. Clock it at up to 100 MHz and read each level over the last quarter of its period (the
+   last 2.5 ns at 100 MHz). A test-mode step makes before it breaks, as a code change does, so
+   a state's level has settled to within 0.044 LSB of its DC value 9.7 ns after its edge at
+   every corner (tails bench, CI run L).
 3. Read the differential output vd = v(IOUTN) - v(IOUTP) in each state, averaging over the
    tester's own aperture. Record the first 16 states after TEST_EN rises: two all-off states,
    cells 0 to 11, all-on and all-off again.
@@ -198,9 +202,9 @@ reconstructs the whole transfer curve, its DNL and its INL without sweeping 256 
 7. Set TEST_EN low to leave test mode. The walk returns to all-off at once, and the macro
    converts D again from the next rising CLK edge.
 
-On the sequencer's own transistors, with 50 ns tester clocks, every state of the walk lies within
-0.013 LSB of the walk driven from the bench at DC at ss, 1.62 V, -40 C, and PD or a TEST_EN pulse
-mid-walk returns it to all-off at every corner (seqwalk bench, CI run I).
+On the sequencer's own transistors, with 100 MHz tester clocks, every state of the walk lies
+within 0.016 LSB of the walk driven from the bench at DC at every corner, and PD or a TEST_EN
+pulse mid-walk returns it to all-off (seqwalk bench, CI run L).
 
 ## Real-number model
 

@@ -394,6 +394,23 @@ as stated ("a copy").
 - **CI run I took 46 minutes** (2758 s for `make test`, 8 cores, dc47dc6): the 120 linearity
   runs took about 5500 core-seconds and the 120 model runs about 6500 (first to last file of each
   run folder), the simulation phase of signoff/nagsteer.toml 2285 s.
+- **CI run K failed after 6187 s** (the CI of 37fd2f5; only the tail of its output is on record:
+  SIGNOFF FAIL on the spec check, faults 1095 s). Its linearity runs were about three times slower
+  than CI run I's. On a profile run of f741baf (signoff run -j 6, stopped after 62 linearity
+  runs at tt) the runs took 77 to 581 s: time went with the fallbacks (7 to 98 a run, about
+  2.5 s each) and 4 of 28 samples had points where dynamic gmin, true gmin and source stepping all
+  failed and ngspice went on to a transient operating point, about 100 s each. itl2 = 50 alone
+  (f741baf) did not clear them (sample 3: two). Bisected on sample 3 by sweeping the first N
+  steps (ngspice on copies of the run folder): none up to step 140, the first between steps 141
+  and 160, in the half where bits 7 and 6 are set. A full dump of the sweep shows the nodes between
+  the two off pfets of each test select's OAI21 floating at 0.36 V, set by leakage alone. With
+  `rshunt = 1e9` (1 GOhm from every node to ground), at itl2 = 20 or 50, no point failed its fallback in samples 1, 3,
+  5, 9 and 11 (sample 11: 581 s, 94 fallbacks, two transient operating points before; 144 s and
+  51 fallbacks after, four runs sharing the machine); the outputs moved by up to 0.011 mV, a gain,
+  and by at most 3e-4 LSB off a straight line. The VBN gate of the PDS ramp sources, taken to IREF
+  or to VDD in a copy, changed nothing that mattered (18 and 15 fallbacks over 176 steps against
+  15); the core's capacitors removed changed nothing (DC). The commit before this issue's changes
+  (c64ffaf) ran sample 1 in 101 s with 34 fallbacks against 126 s and 40 now, with rshunt.
 
 ## nagsteer_bias, review repairs
 - **Full scale 3 to 7 % low** (review C8; fullscale bench, signoff sim: -6.8 % ss_cold, -4.5 %
@@ -691,7 +708,7 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   41.8 ps to 13.9, 11.9, 2.7 and 16.5 ps, and sfdr from 61.31 to 65.01 dBc, the quantisation
   limit. The worst sample of the sfdr row thus comes from the merge, not from the circuit. Fix:
   layout/merge_fingers.py now writes mult = m beside m, so a merged device's draw is the mean of
-  its fingers' (CI run K's figures).
+  its fingers' (CI run L's figures).
 - **Run time of the sampled characterisation after the B4 fix**: 48 to 65 s a sample at ss_cold
   against 71 to 76 s before (from characterise.sp to the end of command.log in the signoff sim
   runs above, one core, the machine shared); side by side by hand, 53 and 56 s against 64 and
@@ -810,3 +827,15 @@ PD high, TEST_EN low, mean I(VDD) from 100 to 300 ns.
   fitted from the release, where vd leaves 0, and the model holds its power-down state until
   then, which gives the same vd: 45.3 ns and 4.67 mV. The single-ended outputs differ before the
   release (the model at VDD, the transistors about 130 mV lower with the current shared).
+
+## Headroom under mismatch and the crossings (review B9)
+- **The margin row holds without mismatch only** (make margin-samples on f741baf: the margin
+  bench over 30 samples at ss_hot on the extracted core, two runs at a time). The smallest margin
+  is 52.4 mV (sample 2) against 101.3 mV without mismatch, and 26 of the 30 samples fall below
+  100 mV. The cascode sets it: 52.4 to 120.4 mV (sigma 16 mV); the unit sources give 79.1 to
+  136.1 mV (sigma 9.9 mV) and the switches 498.6 mV at least. The cascode's Vds is the tail,
+  VDD at the switch's gate less the switch's Vgs, less its source X, VBC less its own Vgs: the
+  thresholds of the switch and of the cascode move it one for one, and neither has room to give
+  at ss_hot and 1.62 V. Raising it by the 50 mV that the worst sample lacks needs a lower switch
+  Vgs (low-threshold switches, or wider ones at a cost in glitch) and so a redrawn core; not done
+  in this change, and kept on signoff/pending.
