@@ -177,7 +177,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - At wake-up the tails recharge from IOUTP: the output peaked at 3 to 4 times full scale
        and VBC was kicked to 1.68 V.
      - Not removed: a slow PDS fall and cascodes held off in power-down were tried (design notes). The datasheet states the excursion; the wake_peak row holds it below 1.2 V.
-     - wake_peak row (wakeup bench), every corner. Open (the excursion stays): 505 to 852 mV, wake-up 32.9 to 48.5 ns (CI run G).
+     - wake_excursion row (wakeup bench), every corner, in place of wake_peak. Closed by B3: 15.4 mV
+       at worst, wake-up 54.2 ns at worst (CI run L).
    * - T1
      - medium
      - In test mode a walk state settles far more slowly than a code does in service: up to
@@ -186,8 +187,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - None in the circuit yet: the cause in the test-mode path of the drivers was not probed.
        The datasheet's tester procedure holds each state 50 ns and reads its last 12.5 ns, as
        the seqwalk bench does.
-     - seqwalk row, every corner. Open (the slow settling stays): 0.013 LSB at worst against
-       0.05 with 50 ns states (CI run I); 0.039 LSB with 40 ns states at ss_cold (sim).
+     - seqwalk row, every corner. Closed by B1 and P4: 0.016 LSB at worst on 100 MHz tester
+       clocks; test_settle 0.044 LSB at worst 9.7 ns after a step (CI run L).
    * - B1
      - high
      - Test mode broke before it made (cause of T1): TSELP came one inverter after TSELN, and a

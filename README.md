@@ -44,7 +44,8 @@ and the smallest headroom margin is 101.3 mV (ss_hot), both without trim.
 
 signoff/swcore.toml, the drawn core alone, ends SIGNOFF PASS: zero DRC errors in KLayout and
 Magic, LVS match, and the spread of its cells' switching times within 3 ps at every corner.
-signoff/nagsteer.toml ends SIGNOFF PASS. signoff/pending holds one row, a tool remark:
+signoff/nagsteer.toml ends SIGNOFF PASS. signoff/pending holds two rows. One is the headroom margin
+under mismatch (review B9, outside CI: 52.4 mV at worst against 100 mV; design notes). The other is a tool remark:
 signoff's start-up file puts ngspice in a mode that solves every .dc point from a cold start,
 and the decks that sweep clear it for their sweeps (design notes).
 

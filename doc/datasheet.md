@@ -98,8 +98,8 @@ the wake pulse 14.9 ns or more after the latches have taken the new code.
 | full-scale settling to 0.5 LSB | <= 5 ns | 1.26 to 1.71 ns (tt 1.39) | settle, CI run I |
 | DNL, INL | <= 0.5 LSB | DNL 0.21, INL 0.14 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run I |
 | weight walk against the code sweep | <= 0.1 LSB | 3.7e-04 LSB, worst of 30 samples at tt | linearity, CI run I |
-| walk made by the sequencer against the bench-driven walk | <= 0.05 LSB (project row) | 0.013 LSB at worst (ss_cold), 50 ns tester clocks; PD and TEST_EN pulses return it to all-off | seqwalk, CI run I |
-| wake-up | <= 100 ns | 33 to 48 ns (tt 38.0) | wakeup, CI run I |
+| walk made by the sequencer against the bench-driven walk | <= 0.05 LSB (project row) | 0.016 LSB at worst, 100 MHz tester clocks; PD and TEST_EN pulses return it to all-off | seqwalk, CI run L |
+| wake-up | <= 100 ns | 54.2 ns at worst; excursion 15.4 mV at worst (project row, <= 64 mV) | wakeup, CI run L |
 | power, code ramp, tt | <= 24 mW | 10.83 mW, whole macro with the sequencer idle | power, CI run I |
 | power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run I |
 | unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run I |
