@@ -176,7 +176,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - high
      - At wake-up the tails recharge from IOUTP: the output peaked at 3 to 4 times full scale
        and VBC was kicked to 1.68 V.
-     - Not removed: a slow PDS fall and cascodes held off in power-down were tried (design notes). The datasheet states the excursion; the wake_peak row holds it below 1.2 V.
+     - Removed by the wake pulse of B3: both switches of every pair on while the tails recharge,
+       from both outputs alike (design notes, mode changes).
      - wake_excursion row (wakeup bench), every corner, in place of wake_peak. Closed by B3: 15.4 mV
        at worst, wake-up 54.2 ns at worst (CI run L).
    * - T1
@@ -184,8 +185,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - In test mode a walk state settles far more slowly than a code does in service: up to
        0.77 LSB off 10 to 15 ns after a large step at ss_cold, decaying with about 7 ns, so a
        tester reading at 100 MHz would file wrong weights.
-     - None in the circuit yet: the cause in the test-mode path of the drivers was not probed.
-       The datasheet's tester procedure holds each state 50 ns and reads its last 12.5 ns, as
+     - Cause found in B1 (the test select broke before it made) and fixed there. The datasheet's
+       tester procedure steps the walk at 100 MHz and reads the last quarter of each period, as
        the seqwalk bench does.
      - seqwalk row, every corner. Closed by B1 and P4: 0.016 LSB at worst on 100 MHz tester
        clocks; test_settle 0.044 LSB at worst 9.7 ns after a step (CI run L).
