@@ -411,6 +411,9 @@ as stated ("a copy").
   or to VDD in a copy, changed nothing that mattered (18 and 15 fallbacks over 176 steps against
   15); the core's capacitors removed changed nothing (DC). The commit before this issue's changes
   (c64ffaf) ran sample 1 in 101 s with 34 fallbacks against 126 s and 40 now, with rshunt.
+- **The power run came within 5 minutes of its time-out** (CI run L: 2087 s against 40 minutes,
+  tt, eight runs sharing the machine; 19.5 minutes in CI run I). A slower CI machine would fail it
+  on the time-out alone. Fix: the time-out is 60 minutes; the bench is unchanged.
 
 ## nagsteer_bias, review repairs
 - **Full scale 3 to 7 % low** (review C8; fullscale bench, signoff sim: -6.8 % ss_cold, -4.5 %
