@@ -3,7 +3,7 @@ Nagsteer design review
 
 Each case found in the review of the plan (R1 to R10), in the second review (S1, S2), in the
 review of the first circuit (C1 to C12), in that of the top level (T1), in that of the built
-specification (B1 to B9) and in that of the plan's mode changes (P1, P4), with its severity, the
+specification (B1 to B10) and in that of the plan's mode changes (P1, P4), with its severity, the
 fix or the reason for none, and the test or run that covers it. Severity: *high* would miss a binding row, *medium* eats a
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
@@ -257,10 +257,8 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        to a wake-up from power-down and to test-mode steps of the transistors at each corner.
      - measure/tests/test_model.py (the model follows a known form exactly, a short PD pulse
        restarts the wake, each test step its own form, a known form is fitted back, garbled forms
-       fail); model_glitch prints both sides. Closed: the model's wake-up time within 1.4 ns of
-       the transistors' (33 to 48 ns) at four corners, its peak within 3 % at tt, ss_cold and
-       ff_hot and 22 % high at ss_hot, its test-mode error 10 ns after a step within 0.12 LSB
-       (sim, four corners). The redesigned wake-up circuit needs only the fit rerun.
+       fail); model_glitch prints both sides. Open: the forms are refitted in every model_glitch
+       run, and no run's pairs on the circuit of this release are on record.
    * - B8
      - low
      - settle took its final as a mean 20 to 30 ns after the edge, not a DC level.
@@ -290,3 +288,9 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - B1's test path; T registered from the decoded next state in the sequencer.
      - test_settle row (tails bench, 10 ns after the CLK edge), every corner; seqwalk row on
        100 MHz tester clocks. Closed: 0.044 LSB at worst (ss_hot); seqwalk 0.016 LSB at worst (CI run L).
+   * - B10
+     - medium
+     - Wake-up, start-up and IREF-step times hold with the host's mirror alone on IREF; 2 pF on
+       the pin fails wake-up (not rerun here).
+     - Datasheet: keep other capacitance off IREF.
+     - No bench loads IREF. Open in the circuit; documented.

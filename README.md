@@ -35,12 +35,12 @@ doc/results.md holds every row at every corner of CI run I: `bash .ci/run` on a 
 commit dc47dc6 with the shared documents beside it, started 2026-12-23 21:37, green, written by
 doc/results.py from that run's table. In short: the major-carry glitch is 0.59 to 0.87 pV.s over
 the four corners on the extracted core (stretch 1.5), settling 1.26 to 1.71 ns, DNL 0.21 and INL
-0.14 LSB at worst over 30 samples at each corner, wake-up 33 to 48 ns, power 10.8 mW at tt and
-power-down current 54.1 uA at ff_hot, both on the top level with the routed sequencer. The
-model's SFDR is 61.3 dBc at worst over 120 samples (stretch 54), and its carry glitch agrees with
-the extracted one to 0.11 to 0.18 of the bound. The walk made by the sequencer's transistors
-matches the bench-driven walk to 0.013 LSB. Full scale is within -1.65 to +0.15 % of 255 x IREF
-and the smallest headroom margin is 101.3 mV (ss_hot), both without trim.
+0.14 LSB at worst over 30 samples at each corner, wake-up 33 to 48 ns (IREF from a pfet mirror
+alone), power 10.8 mW at tt and power-down current 54.1 uA at ff_hot, both on the top level with
+the routed sequencer. The model's SFDR is 61.3 dBc at worst over 120 samples (stretch 54), and its
+carry glitch agrees with the extracted one to 0.11 to 0.18 of the bound. The walk made by the
+sequencer's transistors matches the bench-driven walk to 0.013 LSB. Full scale is within -1.65 to
++0.15 % of 255 x IREF and the smallest headroom margin is 101.3 mV (ss_hot), both without trim.
 
 signoff/swcore.toml, the drawn core alone, ends SIGNOFF PASS: zero DRC errors in KLayout and
 Magic, LVS match, and the spread of its cells' switching times within 3 ps at every corner.
@@ -49,12 +49,12 @@ under mismatch (review B9, outside CI: 52.4 mV at worst against 100 mV; design n
 signoff's start-up file puts ngspice in a mode that solves every .dc point from a cold start,
 and the decks that sweep clear it for their sweeps (design notes).
 
-CI run L (`bash .ci/run` on a clean clone of commit 30883d1, 2026-12-24) ended SIGNOFF PASS on
-both configurations and printed `CI wall time: 5565 s` (93 minutes) on this machine's 8 cores,
-over the 60 minutes that the mode-change issue asks for: the 120 linearity runs took 9309
-core-seconds, the 120 model runs 8986, power 2087 s at tt alone, the planted faults 980 s. Its
-figures: glitch 0.662 pV.s, settling 1.71 ns, DNL 0.284 and INL 0.155 LSB (worst of 120
-samples), wake-up 54.2 ns with a 15.4 mV excursion, test-mode tail dip 25.9 mV and state error
+CI run L (`bash .ci/run` on a clean clone of commit 30883d1, 2026-12-24) ended SIGNOFF PASS on both
+configurations and printed `CI wall time: 5565 s` (93 minutes) on this machine's 8 cores, over the
+60 minutes that the mode-change issue asks for: the 120 linearity runs took 9309 core-seconds, the
+120 model runs 8986, power 2087 s at tt alone, the planted faults 980 s. Its figures: glitch 0.662
+pV.s, settling 1.71 ns, DNL 0.284 and INL 0.155 LSB (worst of 120 samples), wake-up 54.2 ns (IREF
+from a pfet mirror alone) with a 15.4 mV excursion, test-mode tail dip 25.9 mV and state error
 0.044 LSB 9.7 ns after a step, the sequencer's walk on 100 MHz clocks 0.016 LSB, SFDR 64.9 dBc,
 power 10.83 mW, power-down current 53.2 uA (worst corner of each). doc/results.md still holds CI
 run I's table. The extracted core holds 3447 transistors, 553 after merging, and 3276 capacitors.

@@ -14,7 +14,7 @@ doc/results.md.
 | pin | direction | range | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | analog and logic supply |
-| IREF | input, current | 20 uA sunk; the pin sits near 0.8 V | reference, one LSB; give it a source of its own whose compliance reaches the pin |
+| IREF | input, current | 20 uA sunk; the pin sits near 0.8 V | reference, one LSB; give it a source of its own whose compliance reaches the pin, and keep other capacitance off the pin (see Wake-up) |
 | CLK | input | 0 to VDD, up to 100 MHz | conversion clock; the latches are transparent while CLK is high |
 | D[7:0] | input | 0 to VDD | code, straight binary; see the interface rule below |
 | PD | input | 0 to VDD | power-down, active high; CLK may keep running |
@@ -59,7 +59,8 @@ delay later: 0.76 ns at tt, 1.07 ns at ss_cold, 1.03 ns at ss_hot, 0.62 ns at ff
 
 **Reference current.** The full scale is 255 x IREF, and the output follows a change of IREF
 without ringing. After a step of IREF by +10 % or -10 %, the full-scale current is
-within 0.5 LSB of its new value 40 to 53 ns later, and passes that value by at most 0.11 % of the
+within 0.5 LSB of its new value 40 to 53 ns later (IREF from a pfet mirror alone; capacitance on
+the pin lengthens these times), and passes that value by at most 0.11 % of the
 step (iref_step bench, code 255, four corners, signoff sim). The bias's internal loop has a gain
 of at most 0.045 at any frequency, awake and in power-down, far below the unity gain that an
 oscillation would need (bias_loop bench, four corners, signoff sim). The plot shows both at tt.
@@ -71,7 +72,8 @@ oscillation would need (bias_loop bench, four corners, signoff sim). The plot sh
 **Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current
 state, so no PD pulse is needed after the supply comes up. With VDD and the reference ramped
 from 0 V in 100 ns, the unit array current holds above 90 % of its final value 198 ns (tt), 453 ns (ss_cold), 260 ns (ss_hot) and 144 ns (ff_hot) from the
-start of the ramp (startup bench, CI run I). Allow the wake-up time after that before the first
+start of the ramp (IREF from a pfet mirror alone; capacitance on the pin lengthens these times;
+startup bench, CI run I). Allow the wake-up time after that before the first
 code counts.
 
 **Power-down.** PD high opens both switches of every cell, so both outputs rise to VDD through
@@ -80,11 +82,14 @@ supply current is then 54.1 uA at ff, 1.98 V, 85 C, on the whole macro with the 
 whose synchronisers and clock gate stay clocked (powerdown bench, CI run I).
 
 **Wake-up.** After PD falls, write the code at the next rising CLK edge; the output is within
-0.5 LSB of its final value within the wake-up time in the table below. The output stays inside
-the band between its power-down level (vd = 0) and its final value: in power-down the unit
-sources hold their tails at 0 V, and for a wake pulse after PD falls every switch pair holds both
-switches on, so the tails recharge from both outputs alike; then the switches let go one cell
-after another and steer the code taken after PD fell. The differential output leaves that band
+0.5 LSB of its final value within the wake-up time in the table below. These wake-up times are
+with a pfet mirror driving IREF and nothing else on the pin. Capacitance on the IREF pin lengthens
+them, because the IREF node moves when PD falls and settles with that capacitance: with 2 pF on
+the pin the wake-up fails its 100 ns limit at ss, 1.62 V, 85 C and at ff, 1.98 V, 85 C. The
+output stays inside the band between its power-down level (vd = 0) and its final value: in
+power-down the unit sources hold their tails at 0 V, and for a wake pulse after PD falls every
+switch pair holds both switches on, so the tails recharge from both outputs alike; then the
+switches let go one cell after another and steer the code taken after PD fell. The differential output leaves that band
 by at most 15.4 mV at any corner (each output's dip below its full-scale level is printed by the
 bench), whether PD falls at the start or the end of the CLK low phase
 or just after a rising edge, from the opposite code (wakeup bench, CI run L). The switches leave
@@ -99,7 +104,7 @@ the wake pulse 14.9 ns or more after the latches have taken the new code.
 | DNL, INL | <= 0.5 LSB | DNL 0.21, INL 0.14 LSB, worst of 30 samples at each of four corners (ss_cold) | linearity, CI run I |
 | weight walk against the code sweep | <= 0.1 LSB | 3.7e-04 LSB, worst of 30 samples at tt | linearity, CI run I |
 | walk made by the sequencer against the bench-driven walk | <= 0.05 LSB (project row) | 0.016 LSB at worst, 100 MHz tester clocks; PD and TEST_EN pulses return it to all-off | seqwalk, CI run L |
-| wake-up | <= 100 ns | 54.2 ns at worst; excursion 15.4 mV at worst (project row, <= 64 mV) | wakeup, CI run L |
+| wake-up | <= 100 ns | 54.2 ns at worst, IREF from a pfet mirror alone (fails with 2 pF on the pin); excursion 15.4 mV at worst (project row, <= 64 mV) | wakeup, CI run L |
 | power, code ramp, tt | <= 24 mW | 10.83 mW, whole macro with the sequencer idle | power, CI run I |
 | power-down current, ff, 1.98 V, 85 C | <= 60 uA | 54.1 uA | powerdown, CI run I |
 | unit cell output impedance at IOUT | >= 20 MOhm at DC, >= 1 MOhm at 19 MHz | 356 to 505 MOhm, 3.42 to 4.14 MOhm | zout, CI run I |
@@ -238,25 +243,14 @@ with s the time since the move, a cell of current I sinks
     I sum b_j e^(-s / tau_j)         on the other output
 
 with four terms j, each passed exactly through the output's pole. The wake form carries the
-recharge of the tails and the recovery of the bias, the test forms the slow tail of the test
-path. A pd pulse shorter than the wake delay restarts it. Without forms a cell wakes at once and
-moves in test mode 650 ps after its t bit.
+release from the wake pulse, where vd leaves 0, and the recovery of the bias after it; the test
+forms the slow tail of the test path. A pd pulse shorter than the wake delay restarts it. Without
+forms a cell wakes at once and moves in test mode 650 ps after its t bit.
 
-Each pair below is transistors / model, at code 255 for the wake-up and from all-off to all-on
-and back for test mode:
-
-| corner | wake-up to 0.5 LSB, ns | wake-up peak of \|vd - final\|, mV | test-mode settling to 0.5 LSB, rise, ns | fall, ns | test-mode error 10 ns after a step, LSB |
-|---|---|---|---|---|---|
-| tt | 37.76 / 37.96 | 698.8 / 692.6 | 2.23 / 2.27 | 2.25 / 2.12 | 0.109 / 0.108 |
-| ss_cold | 44.29 / 44.28 | 521.2 / 511.0 | 16.55 / 16.84 | 12.14 / 11.62 | 1.19 / 1.07 |
-| ss_hot | 48.25 / 49.59 | 496.2 / 604.8 | 6.48 / 4.40 | 3.08 / 2.96 | 0.358 / 0.315 |
-| ff_hot | 32.91 / 33.60 | 839.1 / 867.4 | 1.85 / 1.63 | 1.52 / 1.58 | 0.013 / 0.012 |
-
-These are from the model_glitch bench (signoff sim, one corner each, on the circuit of this
-release), which runs the wake-up and test-mode steps on the transistors, fits the forms and runs
-the model through the same steps. The model's largest misses are at ss_hot: its wake-up peak is
-22 % high and its test-mode rise settles 2.1 ns early, with the error 10 ns after the step within
-0.05 LSB.
+The model_glitch bench prints both sides of each mode change at its corner, the transistors' and
+the model's: wake-up time and excursion at code 255, and test-mode settling and error 10 ns after
+a step from all-off to all-on and back. This datasheet gives no such pair: no run of that bench on
+the circuit of this release has its figures on record.
 
 Give the parameters with `+params=FILE`: lines `vdd`, `r_load`, `c_load` and `c_fixed` with one
 number each, and one line a cell:
