@@ -290,7 +290,7 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        100 MHz tester clocks. Closed: 0.044 LSB at worst (ss_hot); seqwalk 0.016 LSB at worst (CI run L).
    * - B10
      - medium
-     - Wake-up, start-up and IREF-step times hold with the host's mirror alone on IREF; 2 pF on
-       the pin fails wake-up (not rerun here).
+     - Wake-up, start-up and IREF-step times hold with the mirror alone on IREF, and 2 pF fails
+       wake-up (not rerun here).
      - Datasheet: keep other capacitance off IREF.
-     - No bench loads IREF. Open in the circuit; documented.
+     - No bench loads IREF. Open in the circuit, and written in the datasheet.

@@ -72,9 +72,8 @@ oscillation would need (bias_loop bench, four corners, signoff sim). The plot sh
 **Power-up.** The bias starts by itself: a start-up device lifts it out of its zero-current
 state, so no PD pulse is needed after the supply comes up. With VDD and the reference ramped
 from 0 V in 100 ns, the unit array current holds above 90 % of its final value 198 ns (tt), 453 ns (ss_cold), 260 ns (ss_hot) and 144 ns (ff_hot) from the
-start of the ramp (IREF from a pfet mirror alone; capacitance on the pin lengthens these times;
-startup bench, CI run I). Allow the wake-up time after that before the first
-code counts.
+start of the ramp (IREF from a pfet mirror alone; capacitance on the pin lengthens these times),
+in the startup bench of CI run I. Allow the wake-up time after that before the first code counts.
 
 **Power-down.** PD high opens both switches of every cell, so both outputs rise to VDD through
 their loads, stops the clock at the clock buffer's first gate and keeps small bias legs alive. The
