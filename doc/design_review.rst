@@ -8,8 +8,8 @@ fix or the reason for none, and the test or run that covers it. Severity: *high*
 budget or hides a miss, *low* is a matter of method or form. Status says what the named run
 shows today: *closed*, *open* (built, not yet shown), or *not built*.
 
-Runs: "CI run L" is ``bash .ci/run`` on a clean clone of commit 30883d1 (its figures are in
-doc/results.md); "CI run K", the CI of commit 37fd2f5, failed its spec check after 6187 s, and
+Runs: "CI run M" is ``bash .ci/run`` on a clean clone of commit 3be7c8d; "CI run L" the same on
+commit 30883d1; "CI run K", the CI of commit 37fd2f5, failed its spec check after 6187 s, and
 only the tail of its output is on record; "CI run I" the same on commit dc47dc6; "CI run G" the same on commit f25c13c, before the model, the sequencer and the
 top level; "CI run F" the same on commit 95fd387, before the bias and array repairs of C8
 and C9; "sim" is one ``signoff sim`` run of the named bench and
@@ -164,7 +164,7 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
      - The README's results were copied by hand; no plots.
      - doc/results.py writes doc/results.md from a run; doc/plots.py and layout/plot.py make
        the PNG plots.
-     - doc/results.md and doc/plots/ from CI run F. Closed.
+     - doc/results.md and doc/plots/ from CI run I. Closed.
    * - C11
      - low
      - Review table, test inputs and file heads not where or how the specification keeps
@@ -257,8 +257,9 @@ corner. The switch core is its drawn layout's extraction in every whole-DAC benc
        to a wake-up from power-down and to test-mode steps of the transistors at each corner.
      - measure/tests/test_model.py (the model follows a known form exactly, a short PD pulse
        restarts the wake, each test step its own form, a known form is fitted back, garbled forms
-       fail); model_glitch prints both sides. Open: the forms are refitted in every model_glitch
-       run, and no run's pairs on the circuit of this release are on record.
+       fail); model_glitch prints both sides. Closed: wake-up time within 2.8 ns and excursion
+       within 4.8 mV of the transistors' at four corners, test-mode settling up to 1.6 ns late
+       and error 10 ns after a step 0.18 LSB at worst against 0.012 (CI run M).
    * - B8
      - low
      - settle took its final as a mean 20 to 30 ns after the edge, not a DC level.

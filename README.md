@@ -49,15 +49,16 @@ under mismatch (review B9, outside CI: 52.4 mV at worst against 100 mV; design n
 signoff's start-up file puts ngspice in a mode that solves every .dc point from a cold start,
 and the decks that sweep clear it for their sweeps (design notes).
 
-CI run L (`bash .ci/run` on a clean clone of commit 30883d1, 2026-12-24) ended SIGNOFF PASS on both
-configurations and printed `CI wall time: 5565 s` (93 minutes) on this machine's 8 cores, over the
-60 minutes that the mode-change issue asks for: the 120 linearity runs took 9309 core-seconds, the
-120 model runs 8986, power 2087 s at tt alone, the planted faults 980 s. Its figures: glitch 0.662
-pV.s, settling 1.71 ns, DNL 0.284 and INL 0.155 LSB (worst of 120 samples), wake-up 54.2 ns (IREF
-from a pfet mirror alone) with a 15.4 mV excursion, test-mode tail dip 25.9 mV and state error
-0.044 LSB 9.7 ns after a step, the sequencer's walk on 100 MHz clocks 0.016 LSB, SFDR 64.9 dBc,
-power 10.83 mW, power-down current 53.2 uA (worst corner of each). doc/results.md still holds CI
-run I's table. The extracted core holds 3447 transistors, 553 after merging, and 3276 capacitors.
+CI run M (`bash .ci/run` on a clean clone of commit 3be7c8d, 2026-12-25) ended SIGNOFF PASS on both
+configurations, caught all six planted faults and printed `CI wall time: 4632 s` (77 minutes) on
+this machine's 8 cores, over the 60 minutes that the mode-change issue asks for: the whole-macro
+simulations took 3185 s, the planted faults 944 s, the switch core's sign-off 330 s, the
+sequencer's flow 126 s. Its figures: glitch 0.662 pV.s, settling 1.71 ns, DNL 0.284 and INL 0.155
+LSB (worst of 120 samples), wake-up 54.2 ns (IREF from a pfet mirror alone) with a 15.4 mV
+excursion, test-mode tail dip 25.9 mV and state error 0.044 LSB 9.7 ns after a step, the
+sequencer's walk on 100 MHz clocks 0.016 LSB, SFDR 64.9 dBc, power 10.83 mW, power-down current
+53.2 uA (worst corner of each). doc/results.md still holds CI run I's table. The extracted core
+holds 3447 transistors, 553 after merging, and 3276 capacitors.
 
 ## Commands
 

@@ -7,7 +7,8 @@ layout; the bias, unit array, latches and clock buffer are simulated as schemati
 areas and estimated wire loads; the test sequencer is its routed standard cells at transistor
 level. Each figure names its run and says whether it comes from the transistors or from the
 real-number model. "CI run I" is the sign-off run of the README, whose every row and corner is in
-doc/results.md.
+doc/results.md. "CI run L" and "CI run M" are the same, `bash .ci/run` on a clean clone, on
+commits 30883d1 and 3be7c8d.
 
 ## Pins
 
@@ -246,10 +247,23 @@ release from the wake pulse, where vd leaves 0, and the recovery of the bias aft
 forms the slow tail of the test path. A pd pulse shorter than the wake delay restarts it. Without
 forms a cell wakes at once and moves in test mode 650 ps after its t bit.
 
-The model_glitch bench prints both sides of each mode change at its corner, the transistors' and
-the model's: wake-up time and excursion at code 255, and test-mode settling and error 10 ns after
-a step from all-off to all-on and back. This datasheet gives no such pair: no run of that bench on
-the circuit of this release has its figures on record.
+Each pair below is transistors / model, at code 255 for the wake-up (PD falling in the CLK low
+phase) and for test mode with T stepped from all-off to all-on and back. IREF is an ideal 20 uA
+source here, with nothing on the pin.
+
+| corner | wake-up to 0.5 LSB, ns | wake-up excursion outside the band, mV | test-mode settling to 0.5 LSB, rise, ns | fall, ns | test-mode error 10 ns after a T step, LSB |
+|---|---|---|---|---|---|
+| tt | 45.72 / 45.33 | 4.71 / 4.67 | 1.99 / 2.07 | 2.10 / 2.80 | 0.0024 / 0.024 |
+| ss_cold | 41.45 / 44.17 | 6.71 / 1.95 | 2.87 / 3.81 | 3.07 / 4.26 | 0.0059 / 0.119 |
+| ss_hot | 36.26 / 36.91 | 1.59 / 0.19 | 3.10 / 4.42 | 3.29 / 4.86 | 0.0117 / 0.178 |
+| ff_hot | 53.97 / 53.92 | 15.36 / 14.70 | 1.65 / 1.69 | 1.73 / 1.80 | 0.0013 / 0.0067 |
+
+These come from the model_glitch bench of CI run M, one corner each, which runs both steps on the
+transistors, fits the forms and runs the model through the same steps. The model's wake-up time is
+within 2.8 ns of the transistors' and its excursion within 4.8 mV, both at worst at ss_cold. In
+test mode the model settles up to 1.6 ns late (ss_hot, fall), and 10 ns after a step its error is
+about 10, 20 and 15 times the transistors' at tt, ss_cold and ss_hot. Judge test-mode levels on
+the transistors, as the Test mode section does.
 
 Give the parameters with `+params=FILE`: lines `vdd`, `r_load`, `c_load` and `c_fixed` with one
 number each, and one line a cell:
